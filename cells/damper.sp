@@ -1,0 +1,5 @@
+*------------------------------------------------------------------------------
+* damper.sp  RC damper on a switch node
+*------------------------------------------------------------------------------
+.subckt damper N VSS
+.ends damper
