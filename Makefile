@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile  Varlift build, tests and sign-off
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt_27C
+
+include mk/rtl.mk
+
+.PHONY: all test unit signoff pending harvest sweep-codes calibrate-3v clean
+
+all: rtl ctrl-power
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+
+test: unit logic-test all signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: all
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    begin=$$(date +%s); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    echo "$$config: $$(( $$(date +%s) - begin )) s"; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# ==============================================================================
+# Main job and recorded runs
+# ==============================================================================
+
+harvest: all
+	$(SIGNOFF) sim signoff/varlift.toml harvest --corner $(CORNER)
+
+clean:
+	rm -rf build

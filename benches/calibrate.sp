@@ -1,0 +1,23 @@
+* calibrate.sp  Calibrated residual at 1 kHz, whole circuit
+*------------------------------------------------------------------------------
+.param dvoc    = 1.0
+.param fvib    = 1k
+.param lx      = {lx}
+.param code    = 4
+.param clkfree = 0
+.param tstop   = 6.2m
+
+VVB   VBSRC  0 {vb}
+VVDD  VDDSRC 0 {vdd}
+VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
+.include benches/fixture.sp
+
+.tran 5n {tstop} 0 1u
+.save v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0)
++ v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
+
+.control
+run
+write calibrate.raw
+.endc
+.end

@@ -1,0 +1,89 @@
+*------------------------------------------------------------------------------
+* fixture.sp  Whole-circuit bench fixture
+*------------------------------------------------------------------------------
+* Expects .param dvoc fvib lx code clkfree, and ideal sources at VBSRC,
+* VDDSRC and RSTS, from the testbench.
+
+* ==============================================================================
+* Transducer and inductor
+* ==============================================================================
+
+.param cfast = 14.5n  rfast = 9.5  cslow = 2.3n  rslow = 20k
+.param ipk   = {dvoc*pi*fvib*(cfast + cslow)}
+
+IPZ   SWB   PZ    sin(0 {ipk} {fvib})
+RFAST PZ    NFAST {rfast}
+CFAST NFAST SWB   {cfast}
+RSLOW PZ    NSLOW {rslow}
+CSLOW NSLOW SWB   {cslow}
+
+LX    PZ    LXM   {lx}
+VIL   LXM   LXI   0
+RLX   LXI   SWT   1.6
+
+* ==============================================================================
+* Supplies
+* ==============================================================================
+
+* storage rail: 2 nH and 0.2 ohm of wiring into 100 nF of decoupling
+LVB   VBSRC VBL   2n
+RVB   VBL   VB    0.2
+CVB   VB    VBC   100n
+RVBC  VBC   0     0.1
+
+* logic rail
+RVDD  VDDSRC VDD  1
+CVDD  VDD   0     10n
+
+* ==============================================================================
+* Clock, reset and pins
+* ==============================================================================
+
+* The system starts CLK low about 100 ns after CLK_REQ and stops it low.
+* clkfree = 1 runs it freely instead.
+VFREE FREE  0     {clkfree*vdd}
+AREQ  [CLK_REQ FREE] [DREQ DFREE] clk_adc
+ADLY  DREQ  DREQD clk_latency
+AOR   [DREQD DFREE] DRUN clk_or
+AAND  [DRUN DNCK] DCK clk_and
+AINV  DCK   DNCK  clk_half
+ADAC  [DCK] [CLKS] clk_dac
+RCLK  CLKS  CLK   50
+.model clk_adc     adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model clk_latency d_buffer   rise_delay=100n fall_delay=1n
+.model clk_or      d_or       rise_delay=10p fall_delay=10p
+.model clk_and     d_and      rise_delay=10p fall_delay=10p
+.model clk_half    d_inverter rise_delay=31.24n fall_delay=31.24n
+.model clk_dac     dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* reset
+RRST  RSTS  RST_N 1k
+
+* static pre-charge code
+VPC2  PCS2  0     {vdd*floor(code/4)}
+VPC1  PCS1  0     {vdd*(floor(code/2) - 2*floor(code/4))}
+VPC0  PCS0  0     {vdd*(code - 2*floor(code/2))}
+RPC2  PCS2  PC2   1k
+RPC1  PCS1  PC1   1k
+RPC0  PCS0  PC0   1k
+
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+XDUT  SWT SWB PZ VB VDD 0 CLK CLK_REQ RST_N PC2 PC1 PC0
++     TE5 TE4 TE3 TE2 TE1 TE0 READY varlift
+
+CLTE5 TE5   0 20f
+CLTE4 TE4   0 20f
+CLTE3 TE3   0 20f
+CLTE2 TE2   0 20f
+CLTE1 TE1   0 20f
+CLTE0 TE0   0 20f
+CLRDY READY 0 20f
+CLREQ CLK_REQ 0 20f
+
+* controller and its bridges
+.model ctrl     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/varlift_cosim.vvp"]
+.model ctrl_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

@@ -1,0 +1,57 @@
+* harvest.sp  Net power into v_B at 120 Hz, whole circuit
+*------------------------------------------------------------------------------
+* Best pre-charge code for the amplitude, from the code sweep (make sweep-codes)
+.param dvoc    = {dvoc}
+.param fvib    = 120
+.param lx      = 330u
+.param code    = {dvoc > 0.75 ? 4 : 3}
+.param clkfree = 0
+
+* Two whole periods after calibration and settling. The window starts a
+* quarter period after a peak, so it holds exactly four transitions.
+.param tper    = {1/fvib}
+.param twin0   = {6.25*tper}
+.param twin1   = {8.25*tper}
+
+VVB   VBSRC  0 {vb}
+VVDD  VDDSRC 0 {vdd}
+VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
+.include benches/fixture.sp
+
+* controller energy estimate from report_power
+.include build/syn/ctrl_power.inc
+VCTE  CTE 0 {ctrl_transition_pj}
+VCLK  CLK_LEAK 0 {ctrl_leakage_nw}
+VWIN0 WIN0 0 {twin0}
+VWIN1 WIN1 0 {twin1}
+
+.tran 5n {twin1} 0 2u
+.save v(PZ) v(SWB) v(SWT) v(VB) v(VBSRC) v(VDDSRC) v(READY) i(VVB) i(VVDD) i(VIL)
++ v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
++ v(CTE) v(CLK_LEAK) v(WIN0) v(WIN1)
+
+.control
+run
+let w0 = v(WIN0)[0]
+let w1 = v(WIN1)[0]
+let span = w1 - w0
+meas tran ivb avg i(VVB) from=$&w0 to=$&w1
+meas tran ivdd avg i(VVDD) from=$&w0 to=$&w1
+meas tran vb0 find v(VB) at=$&w0
+meas tran vb1 find v(VB) at=$&w1
+let vbset = v(VBSRC)[0]
+let vddset = v(VDDSRC)[0]
+let pvb = vbset*ivb + 0.5*100n*(vb1*vb1 - vb0*vb0)/span
+let pvdd = -vddset*ivdd
+let pctrl = 4*v(CTE)[0]*1e-12/span + v(CLK_LEAK)[0]*1e-9
+let net_power_uw = (pvb - pvdd - pctrl)*1e6
+let vb_in_uw = pvb*1e6
+let vdd_draw_uw = pvdd*1e6
+let ctrl_estimate_uw = pctrl*1e6
+echo "net_power_uw = $&net_power_uw"
+echo "vb_in_uw = $&vb_in_uw"
+echo "vdd_draw_uw = $&vdd_draw_uw"
+echo "ctrl_estimate_uw = $&ctrl_estimate_uw"
+write harvest.raw v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax) v(WIN0) v(WIN1)
+.endc
+.end

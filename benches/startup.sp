@@ -1,0 +1,25 @@
+* startup.sp  Ready after a 1 ms v_B ramp, whole circuit
+*------------------------------------------------------------------------------
+.param dvoc    = 1.0
+.param fvib    = 1k
+.param lx      = 330u
+.param code    = 4
+.param clkfree = 0
+.param tstop   = 6m
+
+VVB   VBSRC  0 pwl(0 0 1m 2.0)
+VVDD  VDDSRC 0 {vdd}
+VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
+.include benches/fixture.sp
+
+.tran 5n {tstop} 0 1u
+.save v(READY) v(VDDSRC)
+
+.control
+run
+let half = v(VDDSRC)[0]/2
+meas tran tready when v(READY)=$&half rise=1
+let ready_half_cycles = tready/0.5m
+echo "ready_half_cycles = $&ready_half_cycles"
+.endc
+.end

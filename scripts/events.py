@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# events.py  Switch-event figures from whole-circuit runs
+# ------------------------------------------------------------------------------
+"""Reads the raw file a whole-circuit bench wrote and prints its event figures.
+
+Usage: events.py harvest|calibrate|ripple [RUN_FOLDER]
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+# Threshold crossings of the power switches' gates (V). M_GT and M_GB count as
+# on above VTN; M_BT and M_BB count as on once v_MAX - v_gate exceeds VTP.
+VTN = 0.70
+VTP = 0.70
+
+# Events closer than this belong to one clock edge.
+PAIR_WINDOW = 20e-9
+
+CLOCK = 62.5e-9
+
+
+# ==============================================================================
+# Raw files
+# ==============================================================================
+
+def read_raw(path):
+    """Return {vector name: array} for a real ngspice raw file."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    names = []
+    points = variables = None
+    offset = 0
+    binary = None
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise ValueError(f"{path}: header ends before the data")
+        line = data[offset:end].decode("ascii", "replace").rstrip("\r")
+        offset = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise ValueError(f"{path}: complex data is not a transient")
+        elif key == "no. variables":
+            variables = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if variables is None:
+                raise ValueError(f"{path}: no variable count")
+            for _ in range(variables):
+                end = data.find(b"\n", offset)
+                fields = data[offset:end].decode("ascii", "replace").split()
+                offset = end + 1
+                if len(fields) < 3:
+                    raise ValueError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            break
+    if not names or points is None or points < 2:
+        raise ValueError(f"{path}: no data")
+    if binary:
+        count = points * len(names)
+        values = np.frombuffer(data, dtype="<f8", count=count, offset=offset)
+        if values.size != count:
+            raise ValueError(f"{path}: data cut short")
+        table = values.reshape(points, len(names))
+    else:
+        tokens = data[offset:].split()
+        table = np.empty((points, len(names)))
+        position = 0
+        try:
+            for row in range(points):
+                position += 1
+                for column in range(len(names)):
+                    table[row, column] = float(tokens[position].split(b",")[0])
+                    position += 1
+        except (IndexError, ValueError) as error:
+            raise ValueError(f"{path}: data cut short or garbled") from error
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: data holds NaN or infinity")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def vector(raw, name):
+    key = name.lower()
+    if key not in raw:
+        raise KeyError(f"vector {name} is missing from the raw file")
+    return raw[key]
+
+
+# ==============================================================================
+# Waveform helpers
+# ==============================================================================
+
+def crossings(time, signal, level, direction):
+    """Times at which signal crosses level, rising (+1) or falling (-1)."""
+    above = signal > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    y0 = signal[index]
+    y1 = signal[index + 1]
+    fraction = (level - y0) / (y1 - y0)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+def pair_events(off_times, on_times):
+    """Split off-events into those paired with an on-event on the same clock
+    edge and those alone. Returns (signed dead times, paired off, lone off)."""
+    dead = []
+    paired = []
+    lone = []
+    on_times = np.asarray(on_times)
+    for t_off in off_times:
+        if on_times.size:
+            nearest = on_times[np.argmin(np.abs(on_times - t_off))]
+            if abs(nearest - t_off) <= PAIR_WINDOW:
+                dead.append(nearest - t_off)
+                paired.append(t_off)
+                continue
+        lone.append(t_off)
+    return np.array(dead), np.array(paired), np.array(lone)
+
+
+def te_seconds(code):
+    return (43 + code / 3.0) * CLOCK
+
+
+# ==============================================================================
+# Switch events
+# ==============================================================================
+
+class Switching:
+    """Gate events of the four power switches in one run."""
+
+    def __init__(self, raw):
+        self.time = vector(raw, "time")
+        vmax = vector(raw, "v(xdut.vmax)")
+        gt = vector(raw, "v(xdut.g_gt)")
+        gb = vector(raw, "v(xdut.g_gb)")
+        bt = vmax - vector(raw, "v(xdut.g_bt)")
+        bb = vmax - vector(raw, "v(xdut.g_bb)")
+        t = self.time
+        self.gt_on = crossings(t, gt, VTN, +1)
+        self.gt_off = crossings(t, gt, VTN, -1)
+        self.gb_on = crossings(t, gb, VTN, +1)
+        self.gb_off = crossings(t, gb, VTN, -1)
+        self.bt_on = crossings(t, bt, VTP, +1)
+        self.bt_off = crossings(t, bt, VTP, -1)
+        self.bb_on = crossings(t, bb, VTP, +1)
+        self.bb_off = crossings(t, bb, VTP, -1)
+        dead_top, _, flip_end_negative = pair_events(self.gt_off, self.bt_on)
+        dead_bottom, _, flip_end_positive = pair_events(self.gb_off, self.bb_on)
+        self.dead = np.concatenate([dead_top, dead_bottom])
+        self.flip_end_positive = flip_end_positive
+        self.flip_end_negative = flip_end_negative
+
+    def flip_starts(self):
+        """(start, side) of every flip: the ground switch that closes last
+        before a lone ground-switch release."""
+        flips = []
+        for end in self.flip_end_positive:
+            earlier = self.gt_on[self.gt_on < end]
+            if earlier.size:
+                flips.append((earlier[-1], +1))
+        for end in self.flip_end_negative:
+            earlier = self.gb_on[self.gb_on < end]
+            if earlier.size:
+                flips.append((earlier[-1], -1))
+        return sorted(flips)
+
+    def transition_starts(self):
+        """Start of every short phase: a ground switch closing while the other
+        is on, that is not a flip."""
+        flip_times = {start for start, _ in self.flip_starts()}
+        starts = [t for t in np.concatenate([self.gt_on, self.gb_on])
+                  if t not in flip_times]
+        return np.sort(np.array(starts))
+
+
+def inductor_currents(time, current, switching):
+    """Reversed current at each battery end and forward current at each flip
+    end, in mA. Positive transitions drive current from PZ to SWT."""
+    reversed_top = -value_at(time, current, switching.bt_off)
+    reversed_bottom = value_at(time, current, switching.bb_off)
+    forward_positive = value_at(time, current, switching.flip_end_positive)
+    forward_negative = -value_at(time, current, switching.flip_end_negative)
+    battery = np.concatenate([reversed_top, reversed_bottom]) * 1e3
+    flip = np.concatenate([forward_positive, forward_negative]) * 1e3
+    return battery, flip
+
+
+def ready_time(time, ready, vdd_level):
+    rises = crossings(time, ready, vdd_level / 2, +1)
+    return rises[0] if rises.size else None
+
+
+def te_code(raw, at=None):
+    """TE_CODE read from the pins at time at (default: the end of the run)."""
+    time = vector(raw, "time")
+    high = vector(raw, "v(ready)").max()
+    instant = time[-1] if at is None else at
+    code = 0
+    for bit in range(5, -1, -1):
+        level = value_at(time, vector(raw, f"v(te{bit})"), instant)
+        code = 2 * code + (1 if level > high / 2 else 0)
+    return code
+
+
+# ==============================================================================
+# Bench figures
+# ==============================================================================
+
+def harvest_figures(raw):
+    time = vector(raw, "time")
+    start = vector(raw, "v(win0)")[0]
+    stop = vector(raw, "v(win1)")[0]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise ValueError("the measurement window holds no data")
+    vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
+    swt = vector(raw, "v(swt)")
+    swb = vector(raw, "v(swb)")
+    switching = Switching(raw)
+    battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
+    ready = vector(raw, "v(ready)")
+    t_ready = ready_time(time, ready, ready.max())
+    figures = {
+        "vpz_peak_v": float(np.abs(vpz[window]).max()),
+        "swnode_peak_v": float(max(swt[window].max(), swb[window].max())),
+        "ready_ms": (t_ready * 1e3) if t_ready is not None else float("nan"),
+    }
+    if switching.dead.size:
+        figures["dead_time_ns"] = float(switching.dead.min() * 1e9)
+        figures["dead_time_max_ns"] = float(switching.dead.max() * 1e9)
+    if battery.size:
+        figures["ibat_end_min_ma"] = float(battery.min())
+        figures["ibat_end_max_ma"] = float(battery.max())
+    if flip.size:
+        figures["iflip_end_min_ma"] = float(flip.min())
+    return figures
+
+
+def residuals(raw):
+    """|v_PZ| at t_E(code) into each flip after ready."""
+    time = vector(raw, "time")
+    vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
+    ready = vector(raw, "v(ready)")
+    t_ready = ready_time(time, ready, ready.max())
+    if t_ready is None:
+        raise ValueError("ready never rose")
+    code = te_code(raw)
+    switching = Switching(raw)
+    instants = [start + te_seconds(code)
+                for start, _ in switching.flip_starts() if start > t_ready]
+    if not instants:
+        raise ValueError("no flip after ready")
+    values = np.abs(value_at(time, vpz, np.array(instants)))
+    return code, values, t_ready
+
+
+def calibrate_figures(raw):
+    code, values, t_ready = residuals(raw)
+    swt = vector(raw, "v(swt)")
+    swb = vector(raw, "v(swb)")
+    vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
+    time = vector(raw, "time")
+    before = time < t_ready
+    switching = Switching(raw)
+    battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
+    figures = {
+        "residual_v": float(values.max()),
+        "te_code": code,
+        "flips_after_ready": len(values),
+        "ready_ms": t_ready * 1e3,
+        "swnode_peak_v": float(max(swt.max(), swb.max())),
+        "vpz_cal_peak_v": float(np.abs(vpz[before]).max()),
+    }
+    if flip.size:
+        figures["iflip_end_min_ma"] = float(flip.min())
+    if battery.size:
+        figures["ibat_end_max_ma"] = float(battery.max())
+    return figures
+
+
+def false_triggers(raw, frequency, after=0.0, tolerance=0.1):
+    """Transitions after a time that start farther than tolerance x half period
+    from any peak of the open-circuit voltage (t = n / (2 f))."""
+    switching = Switching(raw)
+    starts = switching.transition_starts()
+    starts = starts[starts > after]
+    half = 0.5 / frequency
+    nearest = np.round(starts / half) * half
+    return int(np.sum(np.abs(starts - nearest) > tolerance * half)), len(starts)
+
+
+def ripple_figures(raw, frequency):
+    """The run holds a quiet calibration, a reset at v(trip), and a calibration
+    under ripple."""
+    time = vector(raw, "time")
+    trip = vector(raw, "v(trip)")[0]
+    ready = vector(raw, "v(ready)")
+    high = ready.max()
+    rises = crossings(time, ready, high / 2, +1)
+    if rises.size < 2 or rises[0] >= trip or rises[-1] <= trip:
+        raise ValueError("ready did not rise in both calibrations")
+    code_quiet = te_code(raw, at=trip - 1e-6)
+    code_rippled = te_code(raw)
+    false_count, starts = false_triggers(raw, frequency, after=trip)
+    return {
+        "code_shift_lsb": abs(code_rippled - code_quiet),
+        "false_triggers": false_count,
+        "te_code_quiet": code_quiet,
+        "te_code_rippled": code_rippled,
+        "transitions": starts,
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise ValueError(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("harvest", "calibrate", "ripple"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    bench = argv[1]
+    try:
+        if bench == "harvest":
+            figures = harvest_figures(read_raw(os.path.join(folder, "harvest.raw")))
+        elif bench == "calibrate":
+            figures = calibrate_figures(read_raw(os.path.join(folder, "calibrate.raw")))
+        else:
+            figures = ripple_figures(read_raw(os.path.join(folder, "ripple.raw")), 1000.0)
+        print_figures(figures)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"events.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
