@@ -1,0 +1,52 @@
+// -----------------------------------------------------------------------------
+// varlift_cosim.sv  Controller wrapper for ngspice d_cosim
+// -----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+// The shim lists a vector MSB first, so each concatenation below reads in the
+// same order as the nodes of the XSPICE instance.
+module varlift_cosim (
+    input  wire [7:0]  din,
+    output wire [21:0] dout
+);
+
+    wire       clk, rst_n, peak, dec, done;
+    wire [2:0] precharge;
+
+    wire       gt_on, gb_on, bt_on, bb_on, tie_on, clk_req;
+    wire       sen_en, sen_az, sen_sela, sen_side, stb_en;
+    wire [1:0] tap;
+    wire       blank, settle_start, ready;
+    wire [5:0] te_code;
+
+    assign {clk, rst_n, precharge, peak, dec, done} = din;
+
+    assign dout = {gt_on, gb_on, bt_on, bb_on, tie_on, clk_req, sen_en, sen_az, sen_sela,
+                   sen_side, stb_en, tap, blank, settle_start, te_code, ready};
+
+    varlift_ctrl ctrl (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .precharge    (precharge),
+        .peak         (peak),
+        .dec          (dec),
+        .done         (done),
+        .gt_on        (gt_on),
+        .gb_on        (gb_on),
+        .bt_on        (bt_on),
+        .bb_on        (bb_on),
+        .tie_on       (tie_on),
+        .clk_req      (clk_req),
+        .sen_en       (sen_en),
+        .sen_az       (sen_az),
+        .sen_sela     (sen_sela),
+        .sen_side     (sen_side),
+        .stb_en       (stb_en),
+        .tap          (tap),
+        .blank        (blank),
+        .settle_start (settle_start),
+        .te_code      (te_code),
+        .ready        (ready)
+    );
+
+endmodule

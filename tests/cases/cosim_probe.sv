@@ -1,0 +1,13 @@
+// -----------------------------------------------------------------------------
+// cosim_probe.sv  Bit-order probe with the controller's vector widths
+// -----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module cosim_probe (
+    input  wire [7:0]  din,
+    output wire [21:0] dout
+);
+
+    assign dout = {1'b1, 13'd0, din};
+
+endmodule
