@@ -27,15 +27,16 @@ XGB   SBD  G_GB VSS           switch_n
 XBT   SWD  G_BT VBI  VMAX     switch_p
 XBB   SBD  G_BB VBI  VMAX     switch_p
 
-* drivers
-XDGT  H_GTB G_GT VMAX VSS     driver_n
-XDGB  H_GBB G_GB VMAX VSS     driver_n
+* drivers; the ground switches are driven from v_B, so their gate charge
+* never comes out of v_MAX
+XDGT  H_GTB G_GT VBI  VSS     driver_n
+XDGB  H_GBB G_GB VBI  VSS     driver_n
 XDBT  H_BT  G_BT VMAX VSS     driver_p
 XDBB  H_BB  G_BB VMAX VSS     driver_p
 
 * level shifters
-XLGT  GT_ON  H_GT  H_GTB  VDD VMAX VSS level_shifter
-XLGB  GB_ON  H_GB  H_GBB  VDD VMAX VSS level_shifter
+XLGT  GT_ON  H_GT  H_GTB  VDD VBI  VSS level_shifter
+XLGB  GB_ON  H_GB  H_GBB  VDD VBI  VSS level_shifter
 XLBT  BT_ON  H_BT  H_BTB  VDD VMAX VSS level_shifter
 XLBB  BB_ON  H_BB  H_BBB  VDD VMAX VSS level_shifter
 XLTI  TIE_ON H_TIE H_TIEB VDD VMAX VSS level_shifter
