@@ -9,7 +9,7 @@
 * ==============================================================================
 
 .param cfast = 14.5n  rfast = 9.5  cslow = 2.3n  rslow = 20k
-.param ipk   = {dvoc*pi*fvib*(cfast + cslow)}
+.param ipk   = {dvoc*3.14159265*fvib*(cfast + cslow)}
 
 IPZ   SWB   PZ    sin(0 {ipk} {fvib})
 RFAST PZ    NFAST {rfast}
