@@ -12,10 +12,15 @@ import sys
 
 import numpy as np
 
-# Threshold crossings of the power switches' gates (V). M_GT and M_GB count as
-# on above VTN; M_BT and M_BB count as on once v_MAX - v_gate exceeds VTP.
-VTN = 0.70
-VTP = 0.70
+# Threshold crossings of the power switches' gates (V), at 100 nA x W/L and
+# |v_DS| = 0.1 V, as the driver bench measures them. M_GT and M_GB count as on
+# above VTN; M_BT and M_BB count as on once v_MAX - v_gate exceeds VTP.
+THRESHOLDS = {
+    "tt_27C": (0.617, 0.635),
+    "ss_0C":  (0.707, 0.730),
+    "ff_70C": (0.513, 0.521),
+}
+VTN, VTP = THRESHOLDS["tt_27C"]
 
 # Events closer than this belong to one clock edge.
 PAIR_WINDOW = 20e-9
@@ -143,7 +148,8 @@ def te_seconds(code):
 class Switching:
     """Gate events of the four power switches in one run."""
 
-    def __init__(self, raw):
+    def __init__(self, raw, thresholds=(VTN, VTP)):
+        vtn, vtp = thresholds
         self.time = vector(raw, "time")
         vmax = vector(raw, "v(xdut.vmax)")
         gt = vector(raw, "v(xdut.g_gt)")
@@ -151,14 +157,14 @@ class Switching:
         bt = vmax - vector(raw, "v(xdut.g_bt)")
         bb = vmax - vector(raw, "v(xdut.g_bb)")
         t = self.time
-        self.gt_on = crossings(t, gt, VTN, +1)
-        self.gt_off = crossings(t, gt, VTN, -1)
-        self.gb_on = crossings(t, gb, VTN, +1)
-        self.gb_off = crossings(t, gb, VTN, -1)
-        self.bt_on = crossings(t, bt, VTP, +1)
-        self.bt_off = crossings(t, bt, VTP, -1)
-        self.bb_on = crossings(t, bb, VTP, +1)
-        self.bb_off = crossings(t, bb, VTP, -1)
+        self.gt_on = crossings(t, gt, vtn, +1)
+        self.gt_off = crossings(t, gt, vtn, -1)
+        self.gb_on = crossings(t, gb, vtn, +1)
+        self.gb_off = crossings(t, gb, vtn, -1)
+        self.bt_on = crossings(t, bt, vtp, +1)
+        self.bt_off = crossings(t, bt, vtp, -1)
+        self.bb_on = crossings(t, bb, vtp, +1)
+        self.bb_off = crossings(t, bb, vtp, -1)
         dead_top, _, flip_end_negative = pair_events(self.gt_off, self.bt_on)
         dead_bottom, _, flip_end_positive = pair_events(self.gb_off, self.bb_on)
         self.dead = np.concatenate([dead_top, dead_bottom])
@@ -221,7 +227,7 @@ def te_code(raw, at=None):
 # Bench figures
 # ==============================================================================
 
-def harvest_figures(raw):
+def harvest_figures(raw, thresholds=(VTN, VTP)):
     time = vector(raw, "time")
     start = vector(raw, "v(win0)")[0]
     stop = vector(raw, "v(win1)")[0]
@@ -231,7 +237,7 @@ def harvest_figures(raw):
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
     swt = vector(raw, "v(swt)")
     swb = vector(raw, "v(swb)")
-    switching = Switching(raw)
+    switching = Switching(raw, thresholds)
     battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
     ready = vector(raw, "v(ready)")
     t_ready = ready_time(time, ready, ready.max())
@@ -251,7 +257,7 @@ def harvest_figures(raw):
     return figures
 
 
-def residuals(raw):
+def residuals(raw, thresholds=(VTN, VTP)):
     """|v_PZ| at t_E(code) into each flip after ready."""
     time = vector(raw, "time")
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
@@ -260,7 +266,7 @@ def residuals(raw):
     if t_ready is None:
         raise ValueError("ready never rose")
     code = te_code(raw)
-    switching = Switching(raw)
+    switching = Switching(raw, thresholds)
     instants = [start + te_seconds(code)
                 for start, _ in switching.flip_starts() if start > t_ready]
     if not instants:
@@ -269,14 +275,14 @@ def residuals(raw):
     return code, values, t_ready
 
 
-def calibrate_figures(raw):
-    code, values, t_ready = residuals(raw)
+def calibrate_figures(raw, thresholds=(VTN, VTP)):
+    code, values, t_ready = residuals(raw, thresholds)
     swt = vector(raw, "v(swt)")
     swb = vector(raw, "v(swb)")
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
     time = vector(raw, "time")
     before = time < t_ready
-    switching = Switching(raw)
+    switching = Switching(raw, thresholds)
     battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
     figures = {
         "residual_v": float(values.max()),
@@ -293,10 +299,10 @@ def calibrate_figures(raw):
     return figures
 
 
-def false_triggers(raw, frequency, after=0.0, tolerance=0.1):
+def false_triggers(raw, frequency, after=0.0, tolerance=0.1, thresholds=(VTN, VTP)):
     """Transitions after a time that start farther than tolerance x half period
     from any peak of the open-circuit voltage (t = n / (2 f))."""
-    switching = Switching(raw)
+    switching = Switching(raw, thresholds)
     starts = switching.transition_starts()
     starts = starts[starts > after]
     half = 0.5 / frequency
@@ -304,7 +310,7 @@ def false_triggers(raw, frequency, after=0.0, tolerance=0.1):
     return int(np.sum(np.abs(starts - nearest) > tolerance * half)), len(starts)
 
 
-def ripple_figures(raw, frequency):
+def ripple_figures(raw, frequency, thresholds=(VTN, VTP)):
     """The run holds a quiet calibration, a reset at v(trip), and a calibration
     under ripple."""
     time = vector(raw, "time")
@@ -316,7 +322,7 @@ def ripple_figures(raw, frequency):
         raise ValueError("ready did not rise in both calibrations")
     code_quiet = te_code(raw, at=trip - 1e-6)
     code_rippled = te_code(raw)
-    false_count, starts = false_triggers(raw, frequency, after=trip)
+    false_count, starts = false_triggers(raw, frequency, after=trip, thresholds=thresholds)
     return {
         "code_shift_lsb": abs(code_rippled - code_quiet),
         "false_triggers": false_count,
@@ -339,13 +345,18 @@ def main(argv):
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     bench = argv[1]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in THRESHOLDS:
+        print(f"events.py: no switch thresholds for corner {corner}", file=sys.stderr)
+        return 1
+    thresholds = THRESHOLDS[corner]
     try:
         if bench == "harvest":
-            figures = harvest_figures(read_raw(os.path.join(folder, "harvest.raw")))
+            figures = harvest_figures(read_raw(os.path.join(folder, "harvest.raw")), thresholds)
         elif bench == "calibrate":
-            figures = calibrate_figures(read_raw(os.path.join(folder, "calibrate.raw")))
+            figures = calibrate_figures(read_raw(os.path.join(folder, "calibrate.raw")), thresholds)
         else:
-            figures = ripple_figures(read_raw(os.path.join(folder, "ripple.raw")), 1000.0)
+            figures = ripple_figures(read_raw(os.path.join(folder, "ripple.raw")), 1000.0, thresholds)
         print_figures(figures)
     except (OSError, ValueError, KeyError) as error:
         print(f"events.py: {error}", file=sys.stderr)
