@@ -305,7 +305,7 @@ module varlift_ctrl (
             sen_side <= half_next;
             tap      <= (calibrating && (next == ZERO || next == SHORT)) ? third : 2'd0;
 
-            blank        <= !(next == ARM || next == WAIT_LOW || next == WAIT_PEAK);
+            blank        <= !(next == HOLD || next == ARM || next == WAIT_LOW || next == WAIT_PEAK);
             settle_start <= next == HOLD || next == SETTLE;
         end
     end
