@@ -4,7 +4,8 @@
 .param tstop = {tramp + 1.5m}
 
 * supplies
-VVB  VBS 0   pwl(0 0 {tramp} 2.0 1 2.0)
+* ramp reaches 2.0 V at tramp and goes on at the same slope to the corner v_B
+VVB  VBS 0   pwl(0 0 {tramp} 2.0 {tramp*vb/2.0} {vb} 1 {vb})
 RVB  VBS VB  10
 VVDD VDD 0   {vdd}
 

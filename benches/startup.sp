@@ -7,7 +7,8 @@
 .param clkfree = 0
 .param tstop   = 6m
 
-VVB   VBSRC  0 pwl(0 0 1m 2.0)
+* 2.0 V at 1 ms, on at the same slope to the corner v_B
+VVB   VBSRC  0 pwl(0 0 1m 2.0 {vb*0.5m} {vb} 1 {vb})
 VVDD  VDDSRC 0 {vdd}
 VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
 .include benches/fixture.sp
