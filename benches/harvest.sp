@@ -7,11 +7,12 @@
 .param code    = {dvoc > 0.75 ? 4 : 3}
 .param clkfree = 0
 
-* Two whole periods after calibration and settling. The window starts a
-* quarter period after a peak, so it holds exactly four transitions.
+* Calibration ends with the sixth peak (3 periods), two transitions settle
+* the pre-charge, and the window of two periods starts a quarter period after
+* a peak, so it holds exactly four transitions.
 .param tper    = {1/fvib}
-.param twin0   = {6.25*tper}
-.param twin1   = {8.25*tper}
+.param twin0   = {4.25*tper}
+.param twin1   = {6.25*tper}
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}
