@@ -40,8 +40,8 @@ CVDD  VDD   0     10n
 * ==============================================================================
 
 * The system starts CLK low about 100 ns after CLK_REQ and stops it low.
-* clkfree = 1 runs it freely instead.
-VFREE FREE  0     {clkfree*vdd}
+* clkfree = 1 runs it freely from 175 us on, after the reset hold-off.
+VFREE FREE  0     pwl(0 0 175u 0 175.01u {clkfree*vdd})
 AREQ  [CLK_REQ FREE] [DREQ DFREE] clk_adc
 ADLY  DREQ  DREQD clk_latency
 AOR   [DREQD DFREE] DRUN clk_or
@@ -70,6 +70,9 @@ RPC0  PCS0  PC0   1k
 * ==============================================================================
 * Device under test
 * ==============================================================================
+
+* the top cell; signoff supplies its leaf cells
+.include cells/varlift.sp
 
 XDUT  SWT SWB PZ VB VDD 0 CLK CLK_REQ RST_N PC2 PC1 PC0
 +     TE5 TE4 TE3 TE2 TE1 TE0 READY varlift

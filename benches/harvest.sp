@@ -32,6 +32,10 @@ VWIN1 WIN1 0 {twin1}
 + v(CTE) v(CLK_LEAK) v(WIN0) v(WIN1)
 
 .control
+* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
+* transition about 1.5 times slower. The 100 Gohm node shunts stop the
+* 'timestep too small' that the nA comparators met without them.
+option reltol=1e-3 rshunt=1e11
 run
 let w0 = v(WIN0)[0]
 let w1 = v(WIN1)[0]

@@ -1,12 +1,13 @@
 * quiescent.sp  Idle power of both rails, clock running at the pin
 *------------------------------------------------------------------------------
-* No vibration; the controller has finished its hold-off by 300 us.
+* No vibration. The controller has finished its hold-off by 150 us, and the
+* clock runs at the pin from 175 us.
 .param dvoc    = 0
 .param fvib    = 120
 .param lx      = 330u
 .param code    = 4
 .param clkfree = 1
-.param tstop   = 500u
+.param tstop   = 200u
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}
@@ -20,9 +21,13 @@ VCLK  CLK_LEAK 0 {ctrl_leakage_nw}
 .save i(VVB) i(VVDD) v(VBSRC) v(VDDSRC) v(CLK_LEAK)
 
 .control
+* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
+* transition about 1.5 times slower. The 100 Gohm node shunts stop the
+* 'timestep too small' that the nA comparators met without them.
+option reltol=1e-3 rshunt=1e11
 run
-meas tran ivb avg i(VVB) from=300u to=500u
-meas tran ivdd avg i(VVDD) from=300u to=500u
+meas tran ivb avg i(VVB) from=180u to=200u
+meas tran ivdd avg i(VVDD) from=180u to=200u
 let pvb = -v(VBSRC)[0]*ivb
 let pvdd = -v(VDDSRC)[0]*ivdd
 let pctrl = v(CLK_LEAK)[0]*1e-9

@@ -24,6 +24,10 @@ VTRIP TRIP   0   {trip}
 + v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax) v(TRIP)
 
 .control
+* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
+* transition about 1.5 times slower. The 100 Gohm node shunts stop the
+* 'timestep too small' that the nA comparators met without them.
+option reltol=1e-3 rshunt=1e11
 run
 write ripple.raw
 .endc

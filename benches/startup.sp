@@ -17,6 +17,10 @@ VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
 .save v(READY) v(VDDSRC)
 
 .control
+* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
+* transition about 1.5 times slower. The 100 Gohm node shunts stop the
+* 'timestep too small' that the nA comparators met without them.
+option reltol=1e-3 rshunt=1e11
 run
 let half = v(VDDSRC)[0]/2
 meas tran tready when v(READY)=$&half rise=1

@@ -47,7 +47,9 @@ module varlift_ctrl (
 
     localparam logic [6:0] ZERO_LAST = 7'd16;
     localparam logic [6:0] AZ_LAST   = 7'd15;
-    localparam logic [6:0] ARM_LAST  = 7'd2;
+    // The peak comparator needs a few microseconds to leave its blanked state,
+    // so PEAK is sampled 64 clocks after the blank ends.
+    localparam logic [6:0] ARM_LAST  = 7'd63;
     localparam logic [6:0] CAL_FLIP  = 7'd84;
 
     state_t     state, next;
@@ -305,7 +307,7 @@ module varlift_ctrl (
             sen_side <= half_next;
             tap      <= (calibrating && (next == ZERO || next == SHORT)) ? third : 2'd0;
 
-            blank        <= !(next == HOLD || next == ARM || next == WAIT_LOW || next == WAIT_PEAK);
+            blank        <= !(next == ARM || next == WAIT_LOW || next == WAIT_PEAK);
             settle_start <= next == HOLD || next == SETTLE;
         end
     end

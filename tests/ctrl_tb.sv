@@ -512,7 +512,7 @@ module ctrl_tb;
                 expect_int("static switches after a positive half", {gt_on, gb_on, bt_on, bb_on}, 4'b1000);
             else
                 expect_int("static switches after a negative half", {gt_on, gb_on, bt_on, bb_on}, 4'b0100);
-            expect_int("detector live through the hold-off", blank, 0);
+            expect_int("blank through the hold-off", blank, 1);
             expect_half = 1 - expect_half;
 
             // Search step
@@ -672,9 +672,6 @@ module ctrl_tb;
         peak_mode = 2;
         wait (blank === 1'b1);
         wait (blank === 1'b0);
-        wait (clk_req === 1'b0);
-        // the hold-off end wakes the clock once to arm
-        wait (clk_req === 1'b1);
         wait (clk_req === 1'b0);
         start_count = transitions;
         edges  = 0;
