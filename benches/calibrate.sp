@@ -18,9 +18,9 @@ VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
 
 .control
 * Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. The 100 Gohm node shunts stop the
-* 'timestep too small' that the nA comparators met without them.
-option reltol=1e-3 rshunt=1e11
+* transition about 1.5 times slower. Gear integration stopped with 'timestep
+* too small' as the peak comparator tripped; trapezoidal integration ran on.
+option reltol=1e-3 method=trap
 run
 write calibrate.raw
 .endc

@@ -33,9 +33,9 @@ VWIN1 WIN1 0 {twin1}
 
 .control
 * Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. The 100 Gohm node shunts stop the
-* 'timestep too small' that the nA comparators met without them.
-option reltol=1e-3 rshunt=1e11
+* transition about 1.5 times slower. Gear integration stopped with 'timestep
+* too small' as the peak comparator tripped; trapezoidal integration ran on.
+option reltol=1e-3 method=trap
 run
 let w0 = v(WIN0)[0]
 let w1 = v(WIN1)[0]

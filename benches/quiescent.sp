@@ -22,9 +22,9 @@ VCLK  CLK_LEAK 0 {ctrl_leakage_nw}
 
 .control
 * Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. The 100 Gohm node shunts stop the
-* 'timestep too small' that the nA comparators met without them.
-option reltol=1e-3 rshunt=1e11
+* transition about 1.5 times slower. Gear integration stopped with 'timestep
+* too small' as the peak comparator tripped; trapezoidal integration ran on.
+option reltol=1e-3 method=trap
 run
 meas tran ivb avg i(VVB) from=180u to=200u
 meas tran ivdd avg i(VVDD) from=180u to=200u
