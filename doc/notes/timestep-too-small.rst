@@ -8,21 +8,23 @@ Whole-circuit runs stopping at a comparator edge
 Symptom
 -------
 
-The harvest bench stopped with 'timestep too small' at 0.93 ms (reltol 1e-4)
-or 3.61 ms (reltol 1e-3), each time as PEAK was about to change, with no
-switch moving.
+The harvest bench at tt_27C stopped with 'timestep too small' at 0.93 ms
+(reltol 1e-4) or 3.61 ms and 4.24 ms (reltol 1e-3), each time as the peak
+comparator was about to change state, with no power switch moving.
 
 Cause
 -----
 
-The peak detector's nodes carry a few nA and several of them float between
-events. ngspice could not settle them at the comparator edge and cut the step
-to 2.5e-18 s.
+The peak detector's nodes carry a few nA and the comparator regenerates
+through a 6 fF kick capacitor. With gear integration ngspice could not settle
+that edge and cut the step to 2.5e-18 s. The root cause inside the solver was
+not found.
 
 Fix
 ---
 
-The whole-circuit benches set rshunt = 1e11 (10 pA at 1 V on every node),
-which let the same run pass both points. gmin = 1e-10 and method = trap also
-passed, but add more leakage or ring. The block benches keep ngspice's default
-shunts.
+The whole-circuit benches use trapezoidal integration, with which the same
+run passed the comparator edge and the first transition (4.8 ms at tt_27C).
+A node shunt of 100 Gohm (rshunt = 1e11) also passed the edge, but its 5 pA
+on the peak detector's 1 pF offset store drooped that node by 85 mV in 5 ms,
+and the detector then never tripped.

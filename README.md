@@ -51,7 +51,40 @@ end of a trial transfer.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/varlift.toml` on this
+repository (the whole configuration, three corners, schematic netlists with estimated
+wire loads; no layout is extracted yet). Every row that failed in that run stands in
+signoff/pending with its reason, so the run ends in SIGNOFF OPEN, and nothing is
+signed off.
+
+| Row | Figure | Limit | Result | Source |
+|---|---|---|---|---|
+| function_tt | harvest.net_power_uw, tt_27C | >= 2.0 uW | not measured: the run exceeds its 10-minute budget | schematic |
+| net_power | harvest.net_power_uw, ss_0C / ff_70C | >= 2.0 uW | -0.23 / -0.81 uW, no peak trip in 52 ms | schematic |
+| vmax_droop | selector.droop_mv | <= 100 mV | 76 to 87 mV over three corners, met | schematic |
+| reference_start | reference.start_us | <= 500 us | 0 to 6.6 us over three ramps and three corners, met | schematic |
+| quiescent | quiescent.power_uw, tt_27C | <= 1.0 uW | 0.20 uW (controller leakage of 0.07 uW is an OpenSTA estimate), met | schematic |
+| sensor_trip | sensor.trip_ma, 20 seeds, 3 sigma | 0 to 2 mA | 0.03 to 1.82 mA, met | schematic |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0 and 0, met | RTL in Icarus |
+| residual, ready, ripple_* | calibrate, startup, ripple | see the limits file | not measured: runs exceed their 5-minute budget or stop in ngspice | schematic |
+| residual_offset, model_power | model | see the limits file | the Python model is not built | model |
+| flow_* | flow | see the limits file | the OpenROAD flow is not built | flow |
+
+The planted fault (a v_B tie drawn a tenth of its width) turns vmax_droop from met to
+missed, as the faults check requires. Block benches outside the limits file, run with
+`signoff sim` at the three corners on the schematic, give these figures.
+
+| Bench | Figure | tt_27C | ss_0C | ff_70C |
+|---|---|---|---|---|
+| switch | ron_n_ohm / ron_p_ohm | 0.40 / 0.76 | 0.44 / 0.91 | 0.37 / 0.65 |
+| driver | dead_time_ns (least of both directions) | 2.10 | 2.40 | 1.97 |
+| driver | edge_ns | 1.17 | 1.47 | 1.04 |
+| settle | settle_us, with the reference as bias | 128 | 161 | 96 |
+| sensor | decision_ns | 1.5 | 31.3 | 0.7 |
+
+The open items, with their reasons, are in signoff/pending. The whole-circuit runs are
+the main gap: one transition costs one to two minutes of CPU, and the peak detector
+does not trip in the whole circuit at ss_0C and ff_70C.
 
 ## 3. Use
 
