@@ -89,7 +89,10 @@ def main(argv):
         return 2
     top = argv[1]
     try:
-        texts = [open(path).read() for path in argv[2:]]
+        texts = []
+        for path in argv[2:]:
+            with open(path) as handle:
+                texts.append(handle.read())
         print(f"devices = {count(parse(texts), top)}")
     except (OSError, ValueError, KeyError) as error:
         print(f"count_devices.py: {error}", file=sys.stderr)

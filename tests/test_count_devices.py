@@ -51,7 +51,10 @@ class DeviceCount(unittest.TestCase):
     def test_top_cell_under_400(self):
         cells = sorted(os.path.join(ROOT, "cells", name)
                        for name in os.listdir(os.path.join(ROOT, "cells")) if name.endswith(".sp"))
-        texts = [open(path).read() for path in cells + [STDCELL]]
+        texts = []
+        for path in cells + [STDCELL]:
+            with open(path) as handle:
+                texts.append(handle.read())
         total = count_devices.count(count_devices.parse(texts), "varlift")
         print(f"\nvarlift devices outside the controller = {total}")
         self.assertLess(total, 400)

@@ -155,14 +155,17 @@ class RawFiles(unittest.TestCase):
     def test_truncated_binary_fails(self):
         path = os.path.join(self.folder, "cut.raw")
         write_raw(path, {"time": [0, 1, 2], "v(a)": [1, 2, 3]})
-        data = open(path, "rb").read()
-        open(path, "wb").write(data[:-9])
+        with open(path, "rb") as handle:
+            data = handle.read()
+        with open(path, "wb") as handle:
+            handle.write(data[:-9])
         with self.assertRaises(ValueError):
             events.read_raw(path)
 
     def test_garbled_header_fails(self):
         path = os.path.join(self.folder, "bad.raw")
-        open(path, "wb").write(b"Title: x\nNo. Points: 3\nno variables here\n")
+        with open(path, "wb") as handle:
+            handle.write(b"Title: x\nNo. Points: 3\nno variables here\n")
         with self.assertRaises(ValueError):
             events.read_raw(path)
 
