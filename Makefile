@@ -30,7 +30,7 @@ signoff: all
 	    echo "$$config: $$(( $$(date +%s) - begin )) s"; \
 	    for run in build/signoff/$$(basename $$config .toml)/spec/*/*/; do \
 	        [ -f $$run/run.sp ] && [ -f $$run/run.log ] || continue; \
-	        echo "  $$(basename $$(dirname $$run))/$$(basename $$run): $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
+	        echo "  $$(basename $$(dirname $$run))/$$(basename $$run): last output after $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
 	    done; \
 	done; \
 	exit $$status
