@@ -46,14 +46,15 @@ end of a trial transfer.
 | settle_timer | cells/settle_timer.sp | 128 us from the reference current into a MIM capacitor |
 | strobe_vernier | cells/strobe_vernier.sp | sensor strobe at 0, 1/3 and 2/3 of a clock |
 | clock_gate | cells/clock_gate.sp | kit NAND2 and inverter at the CLK pin |
-| varlift | cells/varlift.sp | top cell with the ports below |
+| varlift | cells/varlift.sp | top cell: SWT, SWB, PZ, VB, VDD, VSS, CLK, CLK_REQ, RST_N, PRECHARGE[2:0], TE_CODE[5:0], READY |
 | varlift_ctrl | rtl/varlift_ctrl.sv | sequencer, calibration, clock request |
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/varlift.toml` on this
-repository (the whole configuration, three corners, schematic netlists with estimated
-wire loads; no layout is extracted yet). Every row that failed in that run stands in
+The figures below come from `.ci/run` on a clean clone of this repository, whose
+`signoff run signoff/varlift.toml` took 1029 s of wall time on 8 cores (the whole
+configuration, three corners, schematic netlists with estimated wire loads; no layout
+is extracted yet). Every row that failed in that run stands in
 signoff/pending with its reason, so the run ends in SIGNOFF OPEN, and nothing is
 signed off.
 
