@@ -51,10 +51,10 @@ end of a trial transfer.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of this repository, whose
-`signoff run signoff/varlift.toml` took 1029 s of wall time on 8 cores (the whole
-configuration, three corners, schematic netlists with estimated wire loads; no layout
-is extracted yet). Every row that failed in that run stands in
+The figures below come from `.ci/run` on a clean clone of this repository, which took
+1029 s of wall time on 8 cores, most of it in `signoff run signoff/varlift.toml` (the
+whole configuration, three corners, schematic netlists with estimated wire loads; no
+layout is extracted yet). Every row that failed in that run stands in
 signoff/pending with its reason, so the run ends in SIGNOFF OPEN, and nothing is
 signed off.
 
