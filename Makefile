@@ -8,7 +8,7 @@ CORNER  ?= tt_27C
 
 include mk/rtl.mk
 
-.PHONY: all test unit signoff pending harvest sweep-codes calibrate-3v clean
+.PHONY: all test unit signoff pending harvest clean
 
 all: rtl ctrl-power
 

@@ -1,6 +1,7 @@
 * harvest.sp  Net power into v_B at 120 Hz, whole circuit
 *------------------------------------------------------------------------------
-* Best pre-charge code for the amplitude, from the code sweep (make sweep-codes)
+* Pre-charge code 4 at 1.0 V pk-pk and 3 at 0.5 V were the best codes of an
+* ideal-switch estimate; the transistor sweep over codes is not run yet.
 .param dvoc    = {dvoc}
 .param fvib    = 120
 .param lx      = 330u

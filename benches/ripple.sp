@@ -20,7 +20,7 @@ VTRIP TRIP   0   {trip}
 .include benches/fixture.sp
 
 .tran 5n {tstop} 0 1u
-.save v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0)
+.save v(PZ) v(SWB) v(SWT) v(READY) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0)
 + v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax) v(TRIP)
 
 .control

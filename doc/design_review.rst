@@ -40,8 +40,8 @@ fixes are part of the block design and the controller.
      - An RC damper on each switch node. The safe-code rule covers the switch
        nodes as well as v_PZ.
      - Rows swnode_peak (harvest) and swnode_peak_cal (calibrate) at 3.3 V.
-       The recorded target ``make sweep-codes`` runs codes 4 to 7 at the
-       three corners.
+       A recorded run of codes 4 to 7 at the three corners is planned and
+       not built yet (signoff/pending, sweep-codes).
    * - DR-3
      - Fast corner, v_B = 3.0 V. 2 ns between mid-swings with 5 ns gate edges
        overlaps GT and BT by 0.7 ns.
@@ -88,7 +88,8 @@ fixes are part of the block design and the controller.
      - High
      - Every calibration trial ends with a fixed flip of 2 t_E(0) less one
        clock (85 clocks), shorter than the shortest half period.
-     - The recorded target ``make calibrate-3v``. The controller testbench
+     - A recorded calibrate run at 3.0 V pk-pk, planned and not built yet
+       (signoff/pending, calibrate-3v). The controller testbench
        checks the calibration flip length.
    * - DR-9
      - Code 7 at 1.0 V pk-pk. The battery phase starts at zero current and the
@@ -97,7 +98,7 @@ fixes are part of the block design and the controller.
      - The battery phase times out at 2 t_E less one clock and is skipped at
        code 7.
      - The controller testbench with a sensor that never trips, and codes 6
-       and 7 in ``make sweep-codes``.
+       and 7 in the planned code sweep (signoff/pending, sweep-codes).
    * - DR-10
      - A flip ending 112 ns late leaves 0.4 mA reversed and opens GB into a
        rising node.

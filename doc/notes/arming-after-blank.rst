@@ -21,7 +21,7 @@ comparator's late rise looked like a peak.
 
 A first fix released BLANK at the start of the hold-off instead. That starved
 the comparator's auto-zero, which runs only while BLANK is high, and the
-detector then never tripped (harvest at tt_27C, no transition in 52 ms).
+detector then never tripped (harvest at tt_27C with ``signoff sim``, schematic, no transition in 52 ms).
 
 Fix
 ---

@@ -8,7 +8,7 @@ Whole-circuit runs stopping at a comparator edge
 Symptom
 -------
 
-The harvest bench at tt_27C stopped with 'timestep too small' at 0.93 ms
+The harvest bench at tt_27C (whole circuit, schematic, ``signoff sim``) stopped with 'timestep too small' at 0.93 ms
 (reltol 1e-4) or 3.61 ms and 4.24 ms (reltol 1e-3), each time as the peak
 comparator was about to change state, with no power switch moving.
 
