@@ -1,73 +1,45 @@
 *------------------------------------------------------------------------------
 * strobe_vernier.sp  Sensor strobe vernier, thirds of a clock
 *------------------------------------------------------------------------------
-* Each tap is three inverting RC stages of a ninth of a clock. A single RC of
-* 20.8 ns would not finish its swing within the 31 ns clock phase and narrows
-* the first strobe until it is lost; alternate stages cancel each other's
-* threshold error.
 .subckt strobe_vernier CLK EN TAP1 TAP0 OUT VDD VSS
 
 *==============================================================================
-* Gate and tap decode
+* Hold stage
 *==============================================================================
-XNCK   GATED_B  CLK EN                       VDD VSS sg13g2_nand2_1
-XNBY1  BYPASS1  TAP1 TAP0                    VDD VSS sg13g2_nor2_1
-XIBY1  BYPASS1B BYPASS1                      VDD VSS sg13g2_inv_1
-XIBY2  BYPASS2  TAP1                         VDD VSS sg13g2_inv_1
-
-*==============================================================================
-* First tap
-*==============================================================================
-XMDP1  DRIVE1   GATED_B  VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u       $ drives the RC and receives the previous ramp
-XMDN1  DRIVE1   GATED_B  VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES1  DRIVE1   RAMP1    VSS      rppd w=0.5u l=128u                                                     $ 67 kohm, rppd for its tight spread
-XCAP1  RAMP1    VSS               cap_cmim w=9.6u l=9.6u                                                 $ 0.14 pF, t50 about 7 ns
-XMBN1  DRIVE1   BYPASS1  RAMP1    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u     $ bypass
-XMBP1  DRIVE1   BYPASS1B RAMP1    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-
-XMDP2  DRIVE2   RAMP1    VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMDN2  DRIVE2   RAMP1    VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES2  DRIVE2   RAMP2    VSS      rppd w=0.5u l=128u
-XCAP2  RAMP2    VSS               cap_cmim w=9.6u l=9.6u
-XMBN2  DRIVE2   BYPASS1  RAMP2    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMBP2  DRIVE2   BYPASS1B RAMP2    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-
-XMDP3  DRIVE3   RAMP2    VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMDN3  DRIVE3   RAMP2    VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES3  DRIVE3   RAMP3    VSS      rppd w=0.5u l=128u
-XCAP3  RAMP3    VSS               cap_cmim w=9.6u l=9.6u
-XMBN3  DRIVE3   BYPASS1  RAMP3    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMBP3  DRIVE3   BYPASS1B RAMP3    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* HOLD falls while CLK and EN are both high and rises slowly after either
+* falls, which keeps a delayed strobe high past CLK's fall. The tap 2 strobe
+* rises after CLK has fallen, so at tap 2 the hold outlasts the low phase, and
+* with EN held high the strobe rises once and stays high. The controller asks
+* for tap 2 only for single calibration strobes.
+XMHC   HOLD_TOP  CLK   VDD       VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.095p ps=1.68u pd=0.88u $ 3.8 kohm, small against the hold resistors; drain shared with XMHE
+XMHE   HOLD_TOP  EN    VDD       VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.095p ps=1.68u pd=0.88u
+XMHT   HOLD_TOP  TAP1  HOLD_MID  VDD sg13_lv_pmos w=0.5u l=0.13u                                         $ shorts XRHB at taps 0 and 1; its source sits at VDD, so it conducts fully
+XRHB   HOLD_TOP  HOLD_MID  VSS   rppd w=0.5u l=438u                                                      $ 223 kohm, keeps the tap 2 strobe over 20 ns wide
+XRHA   HOLD_MID  HOLD      VSS   rppd w=0.5u l=166u                                                      $ 84 kohm, 7 to 18 ns of hold, which must end inside the low phase
+XMNC   HOLD      CLK   HOLD_FOOT VSS sg13_lv_nmos w=2u   l=0.13u as=0.38p  ad=0.68p  ps=2.38u pd=4.68u $ drops HOLD in about 1 ns, so a strobe from idle matches a steady one
+XMNE   HOLD_FOOT EN    VSS       VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.38p  ps=4.68u pd=2.38u $ HOLD_FOOT is shared diffusion
+XCH    HOLD      VSS   cap_cmim  w=11.5u l=11.5u                                                         $ 0.2 pF
 
 *==============================================================================
-* Second tap
+* Delay stage
 *==============================================================================
-XMDP4  DRIVE4   RAMP3    VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMDN4  DRIVE4   RAMP3    VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES4  DRIVE4   RAMP4    VSS      rppd w=0.5u l=151u                                                     $ 79 kohm, longer because the first tap's bypass delay counts in it
-XCAP4  RAMP4    VSS               cap_cmim w=9.6u l=9.6u
-XMBN4  DRIVE4   BYPASS2  RAMP4    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMBP4  DRIVE4   TAP1     RAMP4    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* RAMP rises through XRD into the tap capacitors and is read by the buffer at
+* about half of VDD. The capacitor switches go to VSS, so the tap code must
+* change only while RAMP is low, or an opened capacitor keeps its charge.
+XMDP   DELAY_TOP HOLD  VDD       VDD sg13_lv_pmos w=0.5u l=0.13u                                         $ 3.8 kohm, 3 percent of XRD
+XRD    DELAY_TOP RAMP  VSS       rppd w=0.5u l=279u                                                      $ 142 kohm, one 20.8 ns step with 0.2 pF; caps the crowbar current at 10 uA
+XMDN   RAMP      HOLD  VSS       VSS sg13_lv_nmos w=2u   l=0.13u                                         $ empties 0.6 pF within a few ns, so the strobe end hardly depends on the tap
 
-XMDP5  DRIVE5   RAMP4    VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMDN5  DRIVE5   RAMP4    VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES5  DRIVE5   RAMP5    VSS      rppd w=0.5u l=151u
-XCAP5  RAMP5    VSS               cap_cmim w=9.6u l=9.6u
-XMBN5  DRIVE5   BYPASS2  RAMP5    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMBP5  DRIVE5   TAP1     RAMP5    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-
-XMDP6  DRIVE6   RAMP5    VDD      VDD  sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMDN6  DRIVE6   RAMP5    VSS      VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XRES6  DRIVE6   RAMP6    VSS      rppd w=0.5u l=151u
-XCAP6  RAMP6    VSS               cap_cmim w=9.6u l=9.6u
-XMBN6  DRIVE6   BYPASS2  RAMP6    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMBP6  DRIVE6   TAP1     RAMP6    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* tap capacitors
+XCU    RAMP      UNIT_BOTTOM     cap_cmim w=11.5u l=11.5u                                                $ 0.2 pF, first step
+XMSU   UNIT_BOTTOM   TAP0  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u                                         $ 1.6 kohm, 0.3 ns against a 28 ns ramp
+XCD1   RAMP      DOUBLE_BOTTOM   cap_cmim w=11.5u l=11.5u                                                $ two unit capacitors, so both steps match
+XCD2   RAMP      DOUBLE_BOTTOM   cap_cmim w=11.5u l=11.5u
+XMSD   DOUBLE_BOTTOM TAP1  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u                                         $ 1.6 kohm, 0.6 ns against a 57 ns ramp
 
 *==============================================================================
 * Output
 *==============================================================================
-XMOP   RESTORED RAMP6    VDD      VDD sg13_lv_pmos w=1u   l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMON   RESTORED RAMP6    VSS      VSS sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XBOUT  OUT      RESTORED                     VDD VSS sg13g2_buf_1
+XBUF   OUT       RAMP  VDD       VSS sg13g2_buf_1                                                        $ squares the ramp for the sensor's nand3 input
 
 .ends strobe_vernier
