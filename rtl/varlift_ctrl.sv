@@ -42,15 +42,17 @@ module varlift_ctrl (
         SHORT     = 4'd6,
         BATTERY   = 4'd7,
         SETTLE    = 4'd8,
-        FLIP      = 4'd9
+        FLIP      = 4'd9,
+        RELEASE   = 4'd10
     } state_t;
 
-    localparam logic [6:0] ZERO_LAST = 7'd16;
-    localparam logic [6:0] AZ_LAST   = 7'd15;
-    // The peak comparator needs a few microseconds to leave its blanked state,
-    // so PEAK is sampled 64 clocks after the blank ends.
-    localparam logic [6:0] ARM_LAST  = 7'd63;
-    localparam logic [6:0] CAL_FLIP  = 7'd84;
+    localparam logic [6:0] ZERO_LAST    = 7'd16;
+    localparam logic [6:0] AZ_LAST      = 7'd15;
+    // The settle timer also times the arming wait after the blank, with the
+    // clock stopped. RELEASE holds its start low for 8 clocks so that DONE has
+    // fallen before the controller waits on it again.
+    localparam logic [6:0] RELEASE_LAST = 7'd7;
+    localparam logic [6:0] CAL_FLIP     = 7'd84;
 
     state_t     state, next;
     logic [6:0] count;
@@ -89,19 +91,20 @@ module varlift_ctrl (
     assign wake    = (wait_done & done) | (wait_peak & peak) | (wait_low & ~peak);
 
     // The first two edges after a wake may be a runt, so only these flops
-    // take them. Both clear one edge after the state machine leaves the wait.
+    // take them. Both clear on the edge that leaves the wait, so a wait that
+    // follows at once (ARM to WAIT_PEAK) starts clean.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             wake_meta <= 1'b0;
             wake_sync <= 1'b0;
         end else begin
-            wake_meta <= waiting & wake;
-            wake_sync <= waiting & wake_meta;
+            wake_meta <= waiting & wake & (next == state);
+            wake_sync <= waiting & wake_meta & (next == state);
         end
     end
 
-    assign running     = !(state == HOLD || state == SETTLE || state == WAIT_PEAK
-                           || state == WAIT_LOW);
+    assign running     = !(state == HOLD || state == ARM || state == SETTLE
+                           || state == WAIT_PEAK || state == WAIT_LOW);
     assign request_set = ~reset_n | wake;
 
     // Cleared on the falling edge so the gate enable moves only while CLK is
@@ -156,7 +159,7 @@ module varlift_ctrl (
 
     always_comb begin
         case (state)
-            ARM:     last = ARM_LAST;
+            RELEASE: last = RELEASE_LAST;
             ZERO:    last = ZERO_LAST;
             SHORT:   last = calibrating ? whole + 7'd1 : 7'(short_eighths >> 3) - 7'd1;
             BATTERY: last = 7'(two_te - 8'd2);
@@ -176,9 +179,10 @@ module varlift_ctrl (
         next = state;
         case (state)
             START:     next = HOLD;
-            HOLD:      if (wake_sync) next = ARM;
-            ARM:       if (expired) next = state_t'(peak_sync ? WAIT_LOW : WAIT_PEAK);
-            WAIT_LOW:  if (wake_sync) next = ARM;
+            HOLD:      if (wake_sync) next = RELEASE;
+            RELEASE:   if (expired) next = ARM;
+            ARM:       if (wake_sync) next = state_t'(peak_sync ? WAIT_LOW : WAIT_PEAK);
+            WAIT_LOW:  if (wake_sync) next = RELEASE;
             WAIT_PEAK: if (wake_sync) next = ZERO;
             ZERO:      if (expired) next = state_t'(skip_extract ? SETTLE : SHORT);
             SHORT:     if (expired) next = BATTERY;
@@ -259,7 +263,7 @@ module varlift_ctrl (
                 end
             end
 
-            wait_done <= next == HOLD || next == SETTLE;
+            wait_done <= next == HOLD || next == ARM || next == SETTLE;
             wait_peak <= next == WAIT_PEAK;
             wait_low  <= next == WAIT_LOW;
         end
@@ -307,8 +311,9 @@ module varlift_ctrl (
             sen_side <= half_next;
             tap      <= (calibrating && (next == ZERO || next == SHORT)) ? third : 2'd0;
 
-            blank        <= !(next == ARM || next == WAIT_LOW || next == WAIT_PEAK);
-            settle_start <= next == HOLD || next == SETTLE;
+            blank        <= !(next == RELEASE || next == ARM || next == WAIT_LOW
+                              || next == WAIT_PEAK);
+            settle_start <= next == HOLD || next == ARM || next == SETTLE;
         end
     end
 

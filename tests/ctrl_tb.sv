@@ -157,7 +157,7 @@ module ctrl_tb;
                     1: begin
                         #(20.0);
                         if (gen == peak_gen) begin peak_legit = 0; peak = 1'b1; end
-                        #(5000.0);
+                        #(250000.0);
                         if (gen == peak_gen) peak = 1'b0;
                         #(peak_delay);
                         if (gen == peak_gen) begin peak_legit = 1; peak = 1'b1; end
@@ -672,6 +672,8 @@ module ctrl_tb;
         peak_mode = 2;
         wait (blank === 1'b1);
         wait (blank === 1'b0);
+        wait (clk_req === 1'b0);
+        wait (clk_req === 1'b1);
         wait (clk_req === 1'b0);
         start_count = transitions;
         edges  = 0;
