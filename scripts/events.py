@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 """Reads the raw file a whole-circuit bench wrote and prints its event figures.
 
-Usage: events.py harvest|calibrate|ripple [RUN_FOLDER]
+Usage: events.py harvest|calibrate|ripple|startup [RUN_FOLDER]
 """
 import math
 import os
@@ -12,15 +12,13 @@ import sys
 
 import numpy as np
 
-# Threshold crossings of the power switches' gates (V), at 100 nA x W/L and
-# |v_DS| = 0.1 V, as the driver bench measures them. M_GT and M_GB count as on
-# above VTN; M_BT and M_BB count as on once v_MAX - v_gate exceeds VTP.
-THRESHOLDS = {
-    "tt_27C": (0.617, 0.635),
-    "ss_0C":  (0.707, 0.730),
-    "ff_70C": (0.513, 0.521),
-}
-VTN, VTP = THRESHOLDS["tt_27C"]
+# Threshold criterion of the power switches, 100 nA x W/L at |v_DS| = 0.1 V.
+# The fixture holds one replica of each switch cell with its gate ramped
+# while the run powers up, so every run finds the thresholds of its own
+# corner.
+SWITCH_N_W_OVER_L = 6000 / 0.45
+SWITCH_P_W_OVER_L = 10000 / 0.4
+THRESHOLD_CURRENT = 100e-9
 
 # Events closer than this belong to one clock edge.
 PAIR_WINDOW = 20e-9
@@ -145,11 +143,40 @@ def te_seconds(code):
 # Switch events
 # ==============================================================================
 
+def replica_threshold(gate_drive, current, w_over_l, resolution=0.05):
+    """Gate drive at which a replica's |current| first reaches the criterion.
+    The current is close to exponential there, so the two samples around the
+    crossing are joined in log(current). The gates swing about 2 V/ns, so
+    samples 50 mV apart still place a crossing within 25 ps."""
+    level = THRESHOLD_CURRENT * w_over_l
+    magnitude = np.abs(current)
+    above = np.nonzero(magnitude >= level)[0]
+    if above.size == 0 or above[0] == 0 or magnitude[above[0] - 1] <= 0:
+        raise ValueError("a switch replica never crossed its threshold current")
+    i = above[0]
+    low, high = gate_drive[i - 1], gate_drive[i]
+    if abs(high - low) > resolution:
+        raise ValueError(f"replica sampled {abs(high - low) * 1e3:.0f} mV apart at its threshold")
+    fraction = (math.log(level) - math.log(magnitude[i - 1])) / (
+        math.log(magnitude[i]) - math.log(magnitude[i - 1]))
+    return float(low + fraction * (high - low))
+
+
+def thresholds(raw):
+    """(VTN, VTP) of the power switches, from the replicas of this run."""
+    vtn = replica_threshold(vector(raw, "v(rpng)"), vector(raw, "i(vrpn)"), SWITCH_N_W_OVER_L)
+    vtp = replica_threshold(vector(raw, "v(rpps)") - vector(raw, "v(rppg)"),
+                            vector(raw, "i(vrpp)"), SWITCH_P_W_OVER_L)
+    if not (0.1 < vtn < 1.5 and 0.1 < vtp < 1.5):
+        raise ValueError(f"switch thresholds {vtn:.3f} and {vtp:.3f} V are out of range")
+    return vtn, vtp
+
+
 class Switching:
     """Gate events of the four power switches in one run."""
 
-    def __init__(self, raw, thresholds=(VTN, VTP)):
-        vtn, vtp = thresholds
+    def __init__(self, raw, levels=None):
+        vtn, vtp = thresholds(raw) if levels is None else levels
         self.time = vector(raw, "time")
         vmax = vector(raw, "v(xdut.vmax)")
         gt = vector(raw, "v(xdut.g_gt)")
@@ -206,28 +233,57 @@ def inductor_currents(time, current, switching):
     return battery, flip
 
 
-def ready_time(time, ready, vdd_level):
-    rises = crossings(time, ready, vdd_level / 2, +1)
+def logic_level(raw):
+    """Half of the logic rail, from the supply source of the run."""
+    vdd = float(vector(raw, "v(vddsrc)")[0])
+    if not 0.9 < vdd < 1.5:
+        raise ValueError(f"logic rail {vdd} V is out of range")
+    return vdd / 2
+
+
+def ready_time(raw):
+    """First rise of READY through half of VDD, or None."""
+    time = vector(raw, "time")
+    rises = crossings(time, vector(raw, "v(ready)"), logic_level(raw), +1)
     return rises[0] if rises.size else None
 
 
 def te_code(raw, at=None):
     """TE_CODE read from the pins at time at (default: the end of the run)."""
     time = vector(raw, "time")
-    high = vector(raw, "v(ready)").max()
+    half = logic_level(raw)
     instant = time[-1] if at is None else at
     code = 0
     for bit in range(5, -1, -1):
         level = value_at(time, vector(raw, f"v(te{bit})"), instant)
-        code = 2 * code + (1 if level > high / 2 else 0)
+        code = 2 * code + (1 if level > half else 0)
     return code
+
+
+def ideal_code(inductance, capacitance=14.5e-9):
+    """Code of t_E = (pi/2) sqrt(L_X C), as a real number."""
+    return 3 * (0.5 * math.pi * math.sqrt(inductance * capacitance) / CLOCK - 43)
+
+
+def code_figures(raw, t_ready):
+    """The held code beside the code that L_X and 14.5 nF give."""
+    if t_ready is None:
+        raise ValueError("ready never rose")
+    code = te_code(raw)
+    ideal = ideal_code(float(vector(raw, "v(lxval)")[0]))
+    return {
+        "ready_ms": t_ready * 1e3,
+        "te_code": code,
+        "te_ideal_code": round(ideal, 2),
+        "code_error_lsb": round(code - ideal, 2),
+    }
 
 
 # ==============================================================================
 # Bench figures
 # ==============================================================================
 
-def harvest_figures(raw, thresholds=(VTN, VTP)):
+def harvest_figures(raw, levels=None):
     time = vector(raw, "time")
     start = vector(raw, "v(win0)")[0]
     stop = vector(raw, "v(win1)")[0]
@@ -237,15 +293,13 @@ def harvest_figures(raw, thresholds=(VTN, VTP)):
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
     swt = vector(raw, "v(swt)")
     swb = vector(raw, "v(swb)")
-    switching = Switching(raw, thresholds)
+    switching = Switching(raw, levels)
     battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
-    ready = vector(raw, "v(ready)")
-    t_ready = ready_time(time, ready, ready.max())
-    figures = {
+    figures = code_figures(raw, ready_time(raw))
+    figures.update({
         "vpz_peak_v": float(np.abs(vpz[window]).max()),
         "swnode_peak_v": float(max(swt[window].max(), swb[window].max())),
-        "ready_ms": (t_ready * 1e3) if t_ready is not None else float("nan"),
-    }
+    })
     if switching.dead.size:
         figures["dead_time_ns"] = float(switching.dead.min() * 1e9)
         figures["dead_time_max_ns"] = float(switching.dead.max() * 1e9)
@@ -257,41 +311,35 @@ def harvest_figures(raw, thresholds=(VTN, VTP)):
     return figures
 
 
-def residuals(raw, thresholds=(VTN, VTP)):
-    """|v_PZ| at t_E(code) into each flip after ready."""
+def residuals(raw, switching, t_ready):
+    """v_PZ at the start of each flip after ready, and |v_PZ| at t_E(code)
+    into it."""
     time = vector(raw, "time")
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
-    ready = vector(raw, "v(ready)")
-    t_ready = ready_time(time, ready, ready.max())
-    if t_ready is None:
-        raise ValueError("ready never rose")
-    code = te_code(raw)
-    switching = Switching(raw, thresholds)
-    instants = [start + te_seconds(code)
-                for start, _ in switching.flip_starts() if start > t_ready]
-    if not instants:
+    starts = np.array([start for start, _ in switching.flip_starts() if start > t_ready])
+    if not starts.size:
         raise ValueError("no flip after ready")
-    values = np.abs(value_at(time, vpz, np.array(instants)))
-    return code, values, t_ready
+    ends = starts + te_seconds(te_code(raw))
+    return np.abs(value_at(time, vpz, starts)), np.abs(value_at(time, vpz, ends))
 
 
-def calibrate_figures(raw, thresholds=(VTN, VTP)):
-    code, values, t_ready = residuals(raw, thresholds)
+def calibrate_figures(raw, levels=None):
+    time = vector(raw, "time")
     swt = vector(raw, "v(swt)")
     swb = vector(raw, "v(swb)")
-    vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
-    time = vector(raw, "time")
-    before = time < t_ready
-    switching = Switching(raw, thresholds)
+    vpz = vector(raw, "v(pz)") - swb
+    t_ready = ready_time(raw)
+    figures = code_figures(raw, t_ready)
+    switching = Switching(raw, levels)
+    start_values, values = residuals(raw, switching, t_ready)
     battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
-    figures = {
+    figures.update({
         "residual_v": float(values.max()),
-        "te_code": code,
+        "flip_start_v": float(start_values.min()),
         "flips_after_ready": len(values),
-        "ready_ms": t_ready * 1e3,
         "swnode_peak_v": float(max(swt.max(), swb.max())),
-        "vpz_cal_peak_v": float(np.abs(vpz[before]).max()),
-    }
+        "vpz_cal_peak_v": float(np.abs(vpz[time < t_ready]).max()),
+    })
     if flip.size:
         figures["iflip_end_min_ma"] = float(flip.min())
     if battery.size:
@@ -299,10 +347,10 @@ def calibrate_figures(raw, thresholds=(VTN, VTP)):
     return figures
 
 
-def false_triggers(raw, frequency, after=0.0, tolerance=0.1, thresholds=(VTN, VTP)):
+def false_triggers(raw, frequency, after=0.0, tolerance=0.1, levels=None):
     """Transitions after a time that start farther than tolerance x half period
     from any peak of the open-circuit voltage (t = n / (2 f))."""
-    switching = Switching(raw, thresholds)
+    switching = Switching(raw, levels)
     starts = switching.transition_starts()
     starts = starts[starts > after]
     half = 0.5 / frequency
@@ -310,19 +358,17 @@ def false_triggers(raw, frequency, after=0.0, tolerance=0.1, thresholds=(VTN, VT
     return int(np.sum(np.abs(starts - nearest) > tolerance * half)), len(starts)
 
 
-def ripple_figures(raw, frequency, thresholds=(VTN, VTP)):
+def ripple_figures(raw, frequency, levels=None):
     """The run holds a quiet calibration, a reset at v(trip), and a calibration
     under ripple."""
     time = vector(raw, "time")
     trip = vector(raw, "v(trip)")[0]
-    ready = vector(raw, "v(ready)")
-    high = ready.max()
-    rises = crossings(time, ready, high / 2, +1)
+    rises = crossings(time, vector(raw, "v(ready)"), logic_level(raw), +1)
     if rises.size < 2 or rises[0] >= trip or rises[-1] <= trip:
         raise ValueError("ready did not rise in both calibrations")
     code_quiet = te_code(raw, at=trip - 1e-6)
     code_rippled = te_code(raw)
-    false_count, starts = false_triggers(raw, frequency, after=trip, thresholds=thresholds)
+    false_count, starts = false_triggers(raw, frequency, after=trip, levels=levels)
     return {
         "code_shift_lsb": abs(code_rippled - code_quiet),
         "false_triggers": false_count,
@@ -339,24 +385,26 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+BENCHES = {
+    "harvest": lambda raw, levels: harvest_figures(raw, levels),
+    "calibrate": lambda raw, levels: calibrate_figures(raw, levels),
+    "ripple": lambda raw, levels: ripple_figures(raw, 1000.0, levels),
+    "startup": lambda raw, levels: code_figures(raw, ready_time(raw)),
+}
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("harvest", "calibrate", "ripple"):
+    if len(argv) < 2 or argv[1] not in BENCHES:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     bench = argv[1]
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in THRESHOLDS:
-        print(f"events.py: no switch thresholds for corner {corner}", file=sys.stderr)
-        return 1
-    thresholds = THRESHOLDS[corner]
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if bench == "harvest":
-            figures = harvest_figures(read_raw(os.path.join(folder, "harvest.raw")), thresholds)
-        elif bench == "calibrate":
-            figures = calibrate_figures(read_raw(os.path.join(folder, "calibrate.raw")), thresholds)
-        else:
-            figures = ripple_figures(read_raw(os.path.join(folder, "ripple.raw")), 1000.0, thresholds)
+        raw = read_raw(os.path.join(folder, f"{bench}.raw"))
+        levels = None if bench == "startup" else thresholds(raw)
+        figures = BENCHES[bench](raw, levels)
+        if levels is not None:
+            figures["vtn_v"], figures["vtp_v"] = levels
         print_figures(figures)
     except (OSError, ValueError, KeyError) as error:
         print(f"events.py: {error}", file=sys.stderr)

@@ -47,6 +47,24 @@ def resample(corners, time):
 
 EDGE = 1e-9
 VMAX = 2.5
+VTN = 0.62
+VTP = 0.71
+VDD = 1.2
+
+
+def replica(time, vtn=VTN, vtp=VTP):
+    """Replica vectors whose currents reach 100 nA x W/L at vtn and vtp."""
+    gate = np.interp(time, [0, time[-1]], [0.0, 1.5])
+    level_n = events.THRESHOLD_CURRENT * events.SWITCH_N_W_OVER_L
+    level_p = events.THRESHOLD_CURRENT * events.SWITCH_P_W_OVER_L
+    return {
+        "v(rpng)": gate,
+        "i(vrpn)": level_n * np.exp((gate - vtn) / 0.05),
+        "v(rpps)": np.full(time.size, VMAX),
+        "v(rppg)": VMAX - gate,
+        "i(vrpp)": -level_p * np.exp((gate - vtp) / 0.05),
+        "v(vddsrc)": np.full(time.size, VDD),
+    }
 
 
 def positive_transition(dead=2e-9, reversed_ma=1.0, forward_ma=2.0):
@@ -64,6 +82,7 @@ def positive_transition(dead=2e-9, reversed_ma=1.0, forward_ma=2.0):
     corners = sorted({p[0] for p in gt + gb + bt + current})
     dense = np.unique(np.concatenate([corners, np.linspace(0, 200e-6, 2001)]))
     return dense, {
+        **replica(dense),
         "v(xdut.vmax)": np.full(dense.size, VMAX),
         "v(xdut.g_gt)": resample(gt, dense),
         "v(xdut.g_gb)": resample(gb, dense),
@@ -98,6 +117,42 @@ class Crossings(unittest.TestCase):
         self.assertAlmostEqual(dead[0], -2e-9, delta=1e-15)
 
 
+class Thresholds(unittest.TestCase):
+    def test_replica_crossings(self):
+        time = np.linspace(0, 100e-6, 5001)
+        for vtn, vtp in ((0.55, 0.80), (0.80, 0.55)):
+            raw = replica(time, vtn, vtp)
+            found_n, found_p = events.thresholds(raw)
+            self.assertAlmostEqual(found_n, vtn, delta=1e-3)
+            self.assertAlmostEqual(found_p, vtp, delta=1e-3)
+
+    def test_criterion_scales_with_size(self):
+        time = np.linspace(0, 100e-6, 5001)
+        raw = replica(time)
+        raw["i(vrpn)"] = raw["i(vrpn)"] * 2
+        found_n, _ = events.thresholds(raw)
+        self.assertAlmostEqual(found_n, VTN - 0.05 * math.log(2), delta=1e-3)
+
+    def test_replica_that_never_conducts_fails(self):
+        time = np.linspace(0, 100e-6, 5001)
+        raw = replica(time)
+        raw["i(vrpn)"] = np.zeros(time.size)
+        with self.assertRaises(ValueError):
+            events.thresholds(raw)
+
+    def test_coarse_replica_fails(self):
+        time = np.linspace(0, 100e-6, 21)
+        with self.assertRaises(ValueError):
+            events.thresholds(replica(time))
+
+    def test_missing_replica_fails(self):
+        time = np.linspace(0, 100e-6, 5001)
+        raw = replica(time)
+        del raw["i(vrpp)"]
+        with self.assertRaises(KeyError):
+            events.thresholds(raw)
+
+
 class SwitchEvents(unittest.TestCase):
     def build(self, **kwargs):
         time, vectors = positive_transition(**kwargs)
@@ -107,8 +162,8 @@ class SwitchEvents(unittest.TestCase):
     def test_dead_time_value(self):
         raw = self.build(dead=2e-9)
         switching = events.Switching(raw)
-        expected = (crossing_time(13e-6 + 2e-9, VMAX - events.VTP, True)
-                    - crossing_time(13e-6, events.VTN, True))
+        expected = (crossing_time(13e-6 + 2e-9, VMAX - VTP, True)
+                    - crossing_time(13e-6, VTN, True))
         self.assertEqual(switching.dead.size, 1)
         self.assertAlmostEqual(switching.dead[0], expected, delta=1e-13)
 
@@ -125,10 +180,10 @@ class SwitchEvents(unittest.TestCase):
         self.assertAlmostEqual(flip[0], 2.0, delta=0.05)
         starts = switching.flip_starts()
         self.assertEqual(len(starts), 1)
-        self.assertAlmostEqual(starts[0][0], crossing_time(150e-6, events.VTN, False), delta=1e-12)
+        self.assertAlmostEqual(starts[0][0], crossing_time(150e-6, VTN, False), delta=1e-12)
         starts = switching.transition_starts()
         self.assertEqual(starts.size, 1)
-        self.assertAlmostEqual(starts[0], crossing_time(10e-6, events.VTN, False), delta=1e-12)
+        self.assertAlmostEqual(starts[0], crossing_time(10e-6, VTN, False), delta=1e-12)
 
     def test_worst_dead_time_either_order(self):
         first, second = self.build(dead=3e-9), self.build(dead=1e-9)
@@ -178,36 +233,68 @@ class RawFiles(unittest.TestCase):
 
 
 class BenchFigures(unittest.TestCase):
-    def test_harvest_window_and_peaks(self):
+    def harvest_run(self):
         time, vectors = positive_transition()
         vectors["time"] = time
-        vpz = 1.5 * np.sin(2 * math.pi * 1e4 * time)
-        vectors["v(pz)"] = vpz
+        vectors["v(pz)"] = 1.5 * np.sin(2 * math.pi * 1e4 * time)
         vectors["v(swb)"] = np.zeros(time.size)
         vectors["v(swt)"] = np.where(time < 100e-6, 3.1, 2.0)
-        vectors["v(ready)"] = np.where(time > 5e-6, 1.2, 0.0)
+        vectors["v(ready)"] = np.where(time > 5e-6, VDD, 0.0)
         vectors["v(win0)"] = np.full(time.size, 100e-6)
         vectors["v(win1)"] = np.full(time.size, 200e-6)
-        figures = events.harvest_figures(vectors)
+        vectors["v(lxval)"] = np.full(time.size, 330e-6)
+        for bit in range(6):
+            vectors[f"v(te{bit})"] = np.zeros(time.size)
+        return vectors
+
+    def test_harvest_window_and_peaks(self):
+        figures = events.harvest_figures(self.harvest_run())
         self.assertAlmostEqual(figures["vpz_peak_v"], 1.5, delta=0.01)
         self.assertAlmostEqual(figures["swnode_peak_v"], 2.0, delta=1e-9)
         self.assertAlmostEqual(figures["ready_ms"], 5e-3, delta=1e-4)
+
+    def test_ready_that_never_rises_gives_no_figure(self):
+        vectors = self.harvest_run()
+        # a READY glitch below half of VDD is no rise, whatever the waveform's own peak
+        vectors["v(ready)"] = np.where((vectors["time"] > 5e-6) & (vectors["time"] < 6e-6),
+                                       0.3 * VDD, 0.0)
+        with self.assertRaises(ValueError):
+            events.harvest_figures(vectors)
+        self.assertIsNone(events.ready_time(vectors))
+
+    def test_ideal_code(self):
+        # t_E = (pi/2) sqrt(330 uH x 14.5 nF) = 3.4361 us, 54.98 clocks, code 35.93
+        self.assertAlmostEqual(events.ideal_code(330e-6), 35.93, delta=0.01)
+        self.assertAlmostEqual(events.ideal_code(264e-6), 18.52, delta=0.01)
+        self.assertLess(events.ideal_code(264e-6), events.ideal_code(396e-6))
+
+    def test_code_error_sign(self):
+        vectors = self.harvest_run()
+        for code, sign in ((40, +1), (30, -1)):
+            for bit in range(6):
+                vectors[f"v(te{bit})"] = np.full(vectors["time"].size,
+                                                 VDD if code >> bit & 1 else 0.0)
+            figures = events.code_figures(vectors, 1e-3)
+            self.assertEqual(figures["te_code"], code)
+            self.assertEqual(math.copysign(1, figures["code_error_lsb"]), sign)
+            self.assertAlmostEqual(abs(figures["code_error_lsb"]), abs(code - 35.93), delta=0.01)
 
     def test_te_code_and_residual(self):
         time, vectors = positive_transition()
         vectors["time"] = time
         code = 0b101101
         for bit in range(6):
-            vectors[f"v(te{bit})"] = np.full(time.size, 1.2 if code >> bit & 1 else 0.0)
-        vectors["v(ready)"] = np.where(time > 100e-6, 1.2, 0.0)
-        start = crossing_time(150e-6, events.VTN, False)
+            vectors[f"v(te{bit})"] = np.full(time.size, VDD if code >> bit & 1 else 0.0)
+        vectors["v(ready)"] = np.where(time > 100e-6, VDD, 0.0)
+        start = crossing_time(150e-6, VTN, False)
         t_e = events.te_seconds(code)
         vectors["v(pz)"] = 0.3 * (time - (start + t_e)) / 1e-6 + 0.05
         vectors["v(swb)"] = np.zeros(time.size)
         self.assertEqual(events.te_code(vectors), code)
-        found, values, _ = events.residuals(vectors)
-        self.assertEqual(found, code)
+        switching = events.Switching(vectors)
+        starts, values = events.residuals(vectors, switching, events.ready_time(vectors))
         self.assertAlmostEqual(values[0], 0.05, delta=1e-3)
+        self.assertAlmostEqual(starts[0], abs(0.05 - 0.3 * t_e / 1e-6), delta=1e-3)
 
     def test_false_trigger_counts(self):
         time, vectors = positive_transition()
