@@ -28,10 +28,7 @@ signoff: all
 	    begin=$$(date +%s); \
 	    $(SIGNOFF) run $$config || status=1; \
 	    echo "$$config: $$(( $$(date +%s) - begin )) s"; \
-	    for run in build/signoff/$$(basename $$config .toml)/spec/*/*/; do \
-	        [ -f $$run/run.sp ] && [ -f $$run/run.log ] || continue; \
-	        echo "  $$(basename $$(dirname $$run))/$$(basename $$run): last output after $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
-	    done; \
+	    $(PYTHON) scripts/run_times.py build/signoff/$$(basename $$config .toml); \
 	done; \
 	exit $$status
 
