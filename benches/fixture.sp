@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * fixture.sp  Whole-circuit bench fixture
 *------------------------------------------------------------------------------
-* Expects .param dvoc fvib lx code clkfree, and ideal sources at VBSRC,
-* VDDSRC and RSTS, from the testbench.
+* Expects .param dvoc fvib lx code, and ideal sources at VBSRC, VDDSRC, RSTS
+* and FREE from the testbench.
 
 * ==============================================================================
 * Transducer and inductor
@@ -40,8 +40,7 @@ CVDD  VDD   0     10n
 * ==============================================================================
 
 * The system starts CLK low about 100 ns after CLK_REQ and stops it low.
-* clkfree = 1 runs it freely from 175 us on, after the reset hold-off.
-VFREE FREE  0     pwl(0 0 175u 0 175.01u {clkfree*vdd})
+* FREE high runs it freely.
 AREQ  [CLK_REQ FREE] [DREQ DFREE] clk_adc
 ADLY  DREQ  DREQD clk_latency
 AOR   [DREQD DFREE] DRUN clk_or
@@ -49,7 +48,7 @@ AAND  [DRUN DNCK] DCK clk_and
 AINV  DCK   DNCK  clk_half
 ADAC  [DCK] [CLKS] clk_dac
 RCLK  CLKS  CLK   50
-.model clk_adc     adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model clk_adc     adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p
 .model clk_latency d_buffer   rise_delay=100n fall_delay=1n
 .model clk_or      d_or       rise_delay=10p fall_delay=10p
 .model clk_and     d_and      rise_delay=10p fall_delay=10p
@@ -66,6 +65,25 @@ VPC0  PCS0  0     {vdd*(code - 2*floor(code/2))}
 RPC2  PCS2  PC2   1k
 RPC1  PCS1  PC1   1k
 RPC0  PCS0  PC0   1k
+
+* ==============================================================================
+* Switch threshold replicas
+* ==============================================================================
+
+* One copy of each switch cell at |v_DS| = 0.1 V, its gate ramped while the
+* run powers up, where the time steps are short. The event figures take their
+* threshold crossings (100 nA x W/L) from these, at the corner of the run.
+VRPN  RPND  0     0.1
+VRNG  RPNG  0     pwl(0 0 0.5u 1.5)
+XRPN  RPND  RPNG  0    switch_n
+VRPS  RPPS  0     {vb}
+VRPP  RPPS  RPPX  0
+VRPD  RPPD  0     {vb - 0.1}
+VRPG  RPPG  0     pwl(0 {vb} 0.5u {vb - 1.5})
+XRPP  RPPD  RPPG  RPPX RPPX switch_p
+
+* L_X of the run, for the code figures
+VLXV  LXVAL 0     {lx}
 
 * ==============================================================================
 * Device under test
@@ -88,5 +106,7 @@ CLREQ CLK_REQ 0 20f
 
 * controller and its bridges
 .model ctrl     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/varlift_cosim.vvp"]
-.model ctrl_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* Separate thresholds, because a bridge whose two levels are equal toggles
+* inside Newton iterations and costs a rejected step at every clock edge.
+.model ctrl_in  adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

@@ -6,7 +6,6 @@
 .param fvib    = 120
 .param lx      = 330u
 .param code    = {dvoc > 0.75 ? 4 : 3}
-.param clkfree = 0
 
 * Calibration ends with the sixth peak (3 periods), two transitions settle
 * the pre-charge, and the window of two periods starts a quarter period after
@@ -17,7 +16,8 @@
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}
-VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
+VRST  RSTS   0 pwl(0 0 0.3u 0 0.31u {vdd})
+VFREE FREE   0 0
 .include benches/fixture.sp
 
 * controller energy estimate from report_power
@@ -27,9 +27,12 @@ VCLK  CLK_LEAK 0 {ctrl_leakage_nw}
 VWIN0 WIN0 0 {twin0}
 VWIN1 WIN1 0 {twin1}
 
-.tran 5n {twin1} 0 2u
+* 10 us steps between transitions; the clock edges set their own steps
+.tran 5n {twin1} 0 10u
 .save v(PZ) v(SWB) v(SWT) v(VB) v(VBSRC) v(VDDSRC) v(READY) i(VVB) i(VVDD) i(VIL)
 + v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
++ v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL)
++ v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
 + v(CTE) v(CLK_LEAK) v(WIN0) v(WIN1)
 
 .control
@@ -38,6 +41,7 @@ VWIN1 WIN1 0 {twin1}
 * too small' as the peak comparator tripped; trapezoidal integration ran on.
 option reltol=1e-3 method=trap
 run
+rusage all
 let w0 = v(WIN0)[0]
 let w1 = v(WIN1)[0]
 let span = w1 - w0
@@ -58,6 +62,6 @@ echo "net_power_uw = $&net_power_uw"
 echo "vb_in_uw = $&vb_in_uw"
 echo "vdd_draw_uw = $&vdd_draw_uw"
 echo "ctrl_estimate_uw = $&ctrl_estimate_uw"
-write harvest.raw v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax) v(WIN0) v(WIN1)
+write harvest.raw
 .endc
 .end

@@ -7,28 +7,62 @@
 .param fvib    = 1k
 .param lx      = 330u
 .param code    = 4
-.param clkfree = 0
 .param trip    = 4.25m
 .param tstop   = 8.6m
 
+* ==============================================================================
+* Ripple windows
+* ==============================================================================
+
+* The ripple runs while the drain sensor is enabled, which holds every
+* decision, and over the last 100 us before each peak of the second
+* calibration, where the armed peak detector is closest to its threshold.
+* Elsewhere it rests, because 1 MHz edges through a whole calibration would
+* cost more timepoints than all of its transitions.
+VPKW  PKWIN  0   pulse(0 {vdd} {trip + 0.15m} 1n 1n 0.15m {1/fvib/2})
+VAFT  AFTER  0   pwl(0 0 {trip} 0 {trip + 1n} {vdd})
+ARWA  [PKWIN xdut.SEN_EN AFTER READY] [DPKWIN DSEN DAFTER DREADY] rip_adc
+ARWO  [DPKWIN DSEN] DWIN rip_or
+ARWN  [DWIN DAFTER] DRUN_RIP rip_and
+ARIP  [DRUN_RIP ~DRIP] DRIP rip_half
+ARDA  [DRIP] [RIPV] rip_dac
+AEND  [DAFTER DREADY] DEND rip_and
+AEDA  [DEND] [ENDV] end_dac
+.model rip_adc  adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=1n fall_delay=1n
+.model rip_or   d_or       rise_delay=1n fall_delay=1n
+.model rip_and  d_and      rise_delay=1n fall_delay=1n
+.model rip_half d_and      rise_delay=500n fall_delay=500n
+.model rip_dac  dac_bridge out_low=0 out_high=0.1 t_rise=10n t_fall=10n
+.model end_dac  dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+* ==============================================================================
+* Supplies with ripple, reset at trip
+* ==============================================================================
+
 VVB   VBSRC  VBR {vb}
-VRB   VBR    0   pulse(0 0.1 {trip} 10n 10n 490n 1u)
+EVB   VBR    0   RIPV 0 1
 VVDD  VDDSRC VDR {vdd}
-VRD   VDR    0   pulse(0 0.1 {trip} 10n 10n 490n 1u)
-VRST  RSTS   0   pwl(0 0 2u 0 2.01u {vdd} {trip} {vdd} {trip+10n} 0 {trip+2u} 0 {trip+2.01u} {vdd})
+EVD   VDR    0   RIPV 0 1
+VRST  RSTS   0   pwl(0 0 0.3u 0 0.31u {vdd} {trip} {vdd} {trip+10n} 0 {trip+0.3u} 0 {trip+0.31u} {vdd})
+VFREE FREE   0 0
 VTRIP TRIP   0   {trip}
 .include benches/fixture.sp
 
-.tran 5n {tstop} 0 1u
-.save v(PZ) v(SWB) v(SWT) v(READY) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0)
-+ v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax) v(TRIP)
+.tran 5n {tstop} 0 5u
+.save v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(TRIP) v(RIPV)
++ v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
++ v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL) v(VDDSRC)
++ v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
 
 .control
 * Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
 * transition about 1.5 times slower. Gear integration stopped with 'timestep
 * too small' as the peak comparator tripped; trapezoidal integration ran on.
 option reltol=1e-3 method=trap
+* The run ends once the second calibration is ready.
+stop when v(ENDV) > 0.5
 run
+rusage all
 write ripple.raw
 .endc
 .end

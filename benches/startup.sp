@@ -4,24 +4,28 @@
 .param fvib    = 1k
 .param lx      = 330u
 .param code    = 4
-.param clkfree = 0
 .param tstop   = 6m
 
 * 2.0 V at 1 ms, on at the same slope to the corner v_B
 VVB   VBSRC  0 pwl(0 0 1m 2.0 {vb*0.5m} {vb} 1 {vb})
 VVDD  VDDSRC 0 {vdd}
-VRST  RSTS   0 pwl(0 0 2u 0 2.01u {vdd})
+VRST  RSTS   0 pwl(0 0 0.3u 0 0.31u {vdd})
+VFREE FREE   0 0
 .include benches/fixture.sp
 
-.tran 5n {tstop} 0 1u
-.save v(READY) v(VDDSRC)
+.tran 5n {tstop} 0 5u
+.save v(READY) v(VDDSRC) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL)
 
 .control
 * Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
 * transition about 1.5 times slower. Gear integration stopped with 'timestep
 * too small' as the peak comparator tripped; trapezoidal integration ran on.
 option reltol=1e-3 method=trap
+* The run ends once READY is up at every logic rail (1.08 V at least).
+stop when v(READY) > 1.0
 run
+rusage all
+write startup.raw
 let half = v(VDDSRC)[0]/2
 meas tran tready when v(READY)=$&half rise=1
 let ready_half_cycles = tready/0.5m
