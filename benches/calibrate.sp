@@ -4,7 +4,8 @@
 .param fvib    = 1k
 .param lx      = {lx}
 .param code    = 4
-.param tstop   = 6.2m
+* Six trials end by 3.1 ms, and the run holds the three flips that follow.
+.param tstop   = 4.75m
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}
@@ -19,10 +20,11 @@ VFREE FREE   0 0
 + v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
 
 .control
-* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. Gear integration stopped with 'timestep
-* too small' as the peak comparator tripped; trapezoidal integration ran on.
-option reltol=1e-3 method=trap
+* ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
+* timepoints of every clock cycle, and undamped trapezoidal steps ring on every
+* logic node after an edge (note 'Whole-circuit run time').
+option reltol=1e-3 method=trap xmu=0.45
+set xtrtol=3
 run
 rusage all
 write calibrate.raw

@@ -17,6 +17,11 @@ CFAST NFAST SWB   {cfast}
 RSLOW PZ    NSLOW {rslow}
 CSLOW NSLOW SWB   {cslow}
 
+* The transducer starts discharged. Left to the operating point, every switch
+* node sits at v_B through leakage, and the first ground switch to close then
+* dumps 17 nF into ground within nanoseconds.
+.ic v(PZ)=0 v(SWT)=0 v(SWB)=0 v(NFAST)=0 v(NSLOW)=0
+
 LX    PZ    LXM   {lx}
 VIL   LXM   LXI   0
 RLX   LXI   SWT   1.6

@@ -36,10 +36,11 @@ VWIN1 WIN1 0 {twin1}
 + v(CTE) v(CLK_LEAK) v(WIN0) v(WIN1)
 
 .control
-* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. Gear integration stopped with 'timestep
-* too small' as the peak comparator tripped; trapezoidal integration ran on.
-option reltol=1e-3 method=trap
+* ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
+* timepoints of every clock cycle, and undamped trapezoidal steps ring on every
+* logic node after an edge (note 'Whole-circuit run time').
+option reltol=1e-3 method=trap xmu=0.45
+set xtrtol=3
 run
 rusage all
 let w0 = v(WIN0)[0]

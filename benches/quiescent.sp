@@ -26,7 +26,8 @@ VWIN1 WIN1 0 {twin1}
 .save i(VVB) i(VVDD) v(VBSRC) v(VDDSRC) v(CLK_LEAK) v(WIN0) v(WIN1) v(CLK_REQ)
 
 .control
-option reltol=1e-3 method=trap
+option reltol=1e-3 method=trap xmu=0.45
+set xtrtol=3
 run
 rusage all
 let w0 = v(WIN0)[0]

@@ -20,7 +20,9 @@
 * Elsewhere it rests, because 1 MHz edges through a whole calibration would
 * cost more timepoints than all of its transitions.
 VPKW  PKWIN  0   pulse(0 {vdd} {trip + 0.15m} 1n 1n 0.15m {1/fvib/2})
-VAFT  AFTER  0   pwl(0 0 {trip} 0 {trip + 1n} {vdd})
+* AFTER waits until the reset has cleared READY, so that the end of the run
+* follows the second calibration's READY.
+VAFT  AFTER  0   pwl(0 0 {trip + 1u} 0 {trip + 1.001u} {vdd})
 ARWA  [PKWIN xdut.SEN_EN AFTER READY] [DPKWIN DSEN DAFTER DREADY] rip_adc
 ARWO  [DPKWIN DSEN] DWIN rip_or
 ARWN  [DWIN DAFTER] DRUN_RIP rip_and
@@ -49,16 +51,17 @@ VTRIP TRIP   0   {trip}
 .include benches/fixture.sp
 
 .tran 5n {tstop} 0 5u
-.save v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(TRIP) v(RIPV)
+.save v(PZ) v(SWB) v(SWT) v(READY) i(VIL) v(TRIP) v(RIPV) v(ENDV)
 + v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
 + v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL) v(VDDSRC)
 + v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
 
 .control
-* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. Gear integration stopped with 'timestep
-* too small' as the peak comparator tripped; trapezoidal integration ran on.
-option reltol=1e-3 method=trap
+* ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
+* timepoints of every clock cycle, and undamped trapezoidal steps ring on every
+* logic node after an edge (note 'Whole-circuit run time').
+option reltol=1e-3 method=trap xmu=0.45
+set xtrtol=3
 * The run ends once the second calibration is ready.
 stop when v(ENDV) > 0.5
 run

@@ -17,10 +17,11 @@ VFREE FREE   0 0
 .save v(READY) v(VDDSRC) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL)
 
 .control
-* Whole-circuit runs take ngspice's default reltol, because 1e-4 made one
-* transition about 1.5 times slower. Gear integration stopped with 'timestep
-* too small' as the peak comparator tripped; trapezoidal integration ran on.
-option reltol=1e-3 method=trap
+* ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
+* timepoints of every clock cycle, and undamped trapezoidal steps ring on every
+* logic node after an edge (note 'Whole-circuit run time').
+option reltol=1e-3 method=trap xmu=0.45
+set xtrtol=3
 * The run ends once READY is up at every logic rail (1.08 V at least).
 stop when v(READY) > 1.0
 run

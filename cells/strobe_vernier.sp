@@ -40,6 +40,6 @@ XMSD   DOUBLE_BOTTOM TAP1  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u                
 *==============================================================================
 * Output
 *==============================================================================
-XBUF   OUT       RAMP  VDD       VSS sg13g2_buf_1                                                        $ squares the ramp for the sensor's nand3 input
+XBUF   OUT       RAMP  VDD       VSS sg13g2_buf_1                                                        $ squares the ramp for the sensor's latch
 
 .ends strobe_vernier

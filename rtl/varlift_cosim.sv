@@ -19,7 +19,17 @@ module varlift_cosim (
     wire       blank, settle_start, ready;
     wire [5:0] te_code;
 
-    assign {clk, rst_n, precharge, peak, dec, done} = din;
+    // An adc bridge reports a level between its two thresholds as unknown, and
+    // 0 to x to 1 would be two rising edges. Each input keeps its last known
+    // level instead, which is the hysteresis that the thresholds stand for.
+    logic [7:0] held;
+
+    always_latch
+        for (int i = 0; i < 8; i++)
+            if (din[i] === 1'b0 || din[i] === 1'b1)
+                held[i] = din[i];
+
+    assign {clk, rst_n, precharge, peak, dec, done} = held;
 
     assign dout = {gt_on, gb_on, bt_on, bb_on, tie_on, clk_req, sen_en, sen_az, sen_sela,
                    sen_side, stb_en, tap, blank, settle_start, te_code, ready};
