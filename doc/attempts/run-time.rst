@@ -46,8 +46,25 @@ timepoints (section 1 of the note), which is where the runs below stand.
 4. Result
 ---------
 
-RESULTS_TABLE
+The CI run at commit c641adb (one thread per run, eight runs at a time on
+8 cores, schematic) gave the times below against the budgets.
 
-The budgets are missed by about three to four times, the factor that the
-clock edges at 45 timepoints a cycle set. They stay in signoff/pending with
-the measured times.
+.. table:: Measured CPU time per run against the budget
+
+   ==========  ====  ==============================  ========
+   Bench       Runs  CPU time per run                Budget
+   ==========  ====  ==============================  ========
+   harvest     4     1177 s (stopped) to 2097 s      15 min
+   calibrate   9     576 to 1498 s                   12 min
+   ripple      3     2405 to 3002 s                  25 min
+   startup     3     612 (no first step) to 885 s    12 min
+   quiescent   1     38 s                            2 min
+   ==========  ====  ==============================  ========
+
+The sign-off part of that CI run took 4923 s of wall time, against 60 minutes
+for the whole run.
+
+The budgets are missed by about two to four times, the factor that the
+clock edges at about 45 timepoints a cycle set. They stay in signoff/pending
+with the measured times. The 576 to 605 s of calibrate at ss_0C are short
+because READY never rose there, so fewer transitions ran.

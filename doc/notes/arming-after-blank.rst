@@ -27,4 +27,7 @@ Fix
 ---
 
 BLANK stays high through the hold-off, and the controller samples PEAK 64
-clocks (4 us) after the blank ends.
+clocks (4 us) after the blank ends. The controller now times that wait with
+the settle timer instead, with the clock stopped, so PEAK is sampled one
+settle time (128 us at tt_27C) after the blank ends (note 'Half cycles missed
+at 1 kHz and ss_0C').

@@ -49,6 +49,8 @@ Three changes to the benches and one to the co-simulation wrapper are in use:
   are present. trtol 7 halved the timepoints of a clock cycle but stepped
   across the drain sensor's latch reset and flipped its held decision (note
   'Battery phases ended by a latch reset under loose steps'), so 3 is used.
+  Some runs still stop at a sensor strobe at trtol 3, and at trtol 2 as well
+  (note 'Whole-circuit runs stopping in a battery phase').
 * ``xmu=0.45`` damps the trapezoidal rule. Undamped, every logic node rang by
   about 30 mV from step to step after each edge, which cost timepoints, and at
   trtol 7 the startup bench stopped with 'timestep too small' at a clock edge
@@ -71,18 +73,18 @@ compares the figures that the benches print.
 
 .. table:: Tight run against the bench settings, first trial
 
-   ===========================================  ==========  ==========
-   Figure                                       Tight       Bench
-   ===========================================  ==========  ==========
-   CPU time (s)                                 614         187
-   Timepoints (rejected)                        24566 (8740)  10075 (1832)
+   ===========================================  ==============  ==============
+   Figure                                       Tight           Bench
+   ===========================================  ==============  ==============
+   CPU time (s)                                 614             187
+   Timepoints (rejected)                        24566 (8740)    10075 (1832)
    Switch thresholds from the replicas (V)      0.6181, 0.6355  0.6181, 0.6358
-   Battery-phase end, reversed current (mA)     2.157       2.163
-   Flip end, current (mA)                       -0.324      -0.349
-   Dead time (ns)                               2.459       2.458
-   v_PZ at the flip start (V)                   -0.066      -0.072
-   Largest v_PZ (V)                             1.003       1.003
-   ===========================================  ==========  ==========
+   Battery-phase end, reversed current (mA)     2.157           2.163
+   Flip end, current (mA)                       -0.324          -0.349
+   Dead time (ns)                               2.459           2.458
+   v_PZ at the flip start (V)                   -0.066          -0.072
+   Largest v_PZ (V)                             1.003           1.003
+   ===========================================  ==============  ==============
 
 Aligned at the start of the short, v_PZ differs by at most 1.1 mV through the
 extract and 5.9 mV through the flip, and the inductor current by 0.04 mA. The

@@ -40,8 +40,8 @@ end of a trial transfer.
 | damper | cells/damper.sp | 5.6 kohm rppd and 25 pF MIM on each switch node |
 | selector | cells/selector.sp | v_MAX = max(SWT, SWB, v_B), v_B tie PFET, 50 pF reservoir |
 | level_shifter | cells/level_shifter.sp | latch shifter from VDD to v_B or v_MAX |
-| peak_detector | cells/peak_detector.sp | MIM differentiator and auto-zeroed comparator with hysteresis |
-| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A and B |
+| peak_detector | cells/peak_detector.sp | MIM differentiator into a comparator whose offset is stored while blanked |
+| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A and B, bias from the reference |
 | reference | cells/reference.sp | beta multiplier with start-up, about 12 nA per output |
 | settle_timer | cells/settle_timer.sp | 128 us from the reference current into a MIM capacitor |
 | strobe_vernier | cells/strobe_vernier.sp | sensor strobe at 0, 1/3 and 2/3 of a clock |
@@ -51,29 +51,68 @@ end of a trial transfer.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of this repository, which took
-1029 s of wall time on 8 cores, most of it in `signoff run signoff/varlift.toml` (the
-whole configuration, three corners, schematic netlists with estimated wire loads; no
-layout is extracted yet). Every row that failed in that run stands in
-signoff/pending with its reason, so the run ends in SIGNOFF OPEN, and nothing is
-signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this repository at
+commit c641adb, with an empty HOME (`signoff run signoff/varlift.toml`: the whole
+configuration, three corners, schematic netlists with estimated wire loads; no layout
+is extracted yet). The sign-off part took 4923 s of wall time on 8 cores. That run
+ended in SIGNOFF FAIL only because signoff/pending did not yet list the rows it found
+unmet; the list now holds each of them with its measured value and cause, and a later
+commit changed nothing that is simulated. Nothing is signed off.
 
-| Row | Figure | Limit | Result | Source |
+Net power into v_B, the main figure, is 2.39 uW at tt_27C from the whole circuit on
+transistors (harvest, 1.0 V pk-pk, 120 Hz, v_B = 2.5 V, pre-charge code 4), against
+the 2.0 uW limit. The controller's share in it is an OpenSTA estimate (0.12 uW).
+
+| Row | Limit | tt_27C | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| function_tt, harvest.net_power_uw | >= 2.0 uW | 2.39 | | | met |
+| net_power | >= 2.0 uW | 2.39 | stopped at 29.2 ms | 1.90 | open |
+| net_power_low (stretch), 0.5 V pk-pk | >= 0.5 uW | 0.14 | | | open |
+| vpz_bound, harvest.vpz_peak_v | <= 3.3 V | 1.81 | stopped | 1.83 | open |
+| dead_time, harvest.dead_time_ns | >= 0 ns | 2.45 | stopped | 2.28 | open |
+| residual, 264 / 330 / 396 uH | <= 0.12 V | 0.0025 / 0.0014 / 0.0074 | READY never rose | 0.0094 / 0.026 / 0.062 | open |
+| ripple_code | <= 1 LSB | 7 | READY never rose | 1 | open |
+| ripple_trigger | 0 | 0 | READY never rose | 0 | open |
+| vmax_droop | <= 100 mV | 76.2 | 87.3 | 77.1 | met |
+| ready, startup.ready_half_cycles | <= 10 | stopped at 3.52 ms | no first step | 8.25 | open |
+| reference_start | <= 500 us | 0 to 4.6 | 0 to 2.1 | 0 to 6.6 | met |
+| quiescent | <= 1.0 uW | 0.20 | | | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | met |
+| residual_offset, model_agreement, flow_* | see the limits file | | | | not built |
+
+"Stopped" means that ngspice gave up with 'timestep too small' during a drain-sensor
+strobe in a battery phase (doc/notes, 'Whole-circuit runs stopping in a battery
+phase'). At ss_0C the 1 kHz calibration drive leaves the controller no time to re-arm
+between peaks, so calibrate, ripple and startup miss every other half cycle ('Half
+cycles missed at 1 kHz and ss_0C'). The project's own rows from the design review and
+the block benches gave these figures in the same run.
+
+| Row | Limit | tt_27C | ss_0C | ff_70C |
 |---|---|---|---|---|
-| function_tt | harvest.net_power_uw, tt_27C | >= 2.0 uW | not measured: the run exceeds its 10-minute budget | schematic |
-| net_power | harvest.net_power_uw, ss_0C / ff_70C | >= 2.0 uW | -0.23 / -0.81 uW, no peak trip in 52 ms | schematic |
-| vmax_droop | selector.droop_mv | <= 100 mV | 76 to 87 mV over three corners, met | schematic |
-| reference_start | reference.start_us | <= 500 us | 0 to 6.6 us over three ramps and three corners, met | schematic |
-| quiescent | quiescent.power_uw, tt_27C | <= 1.0 uW | 0.20 uW (controller leakage of 0.07 uW is an OpenSTA estimate), met | schematic |
-| sensor_trip | sensor.trip_ma, 20 seeds, 3 sigma | 0 to 2 mA | 0.03 to 1.82 mA, met | schematic |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0 and 0, met | RTL in Icarus |
-| residual, ready, ripple_* | calibrate, startup, ripple | see the limits file | not measured: runs exceed their 5-minute budget or stop in ngspice | schematic |
-| residual_offset, model_power | model | see the limits file | the Python model is not built | model |
-| flow_* | flow | see the limits file | the OpenROAD flow is not built | flow |
+| sensor_trip, 20 seeds, mean +/- 3 sigma | 0 to 2 mA | 0.020 to 1.981 | | |
+| sensor_decision | <= 20 ns | 2.54 | 3.90 | 2.27 |
+| sensor_lag_a | <= 20 ns | 13.3 | 17.6 | 9.0 |
+| swnode_peak (harvest) | <= 3.3 V | 2.55 | stopped | 2.54 |
+| swnode_peak_cal (calibrate) | <= 3.3 V | 2.55 | READY never rose | 3.04 |
+| battery_end_min | >= 0 mA | 1.89 | stopped | 2.09 |
+| battery_end_max | <= 2 mA | 2.46 | stopped | 2.87 |
+| flip_end | >= 0 mA | 0.35 | stopped | 0.48 |
+| peak_trip, 120 Hz | <= 208 us | 83.5 | 88.3 | 154.0 |
+| peak_trip_1k | <= 25 us | 20.8 | 23.7 | 17.7 |
+| peak_current | <= 60 nA | 41.2 | 34.3 | 51.8 |
+| peak_false | 0 | 0 | 0 | 0 |
+| vernier_tap2 | <= 62.5 ns | 44.6 | 55.5 | 35.9 |
+| vernier_gap / width / low | > 0 / >= 15 / >= 10 ns | 20.7 / 20.8 / 22.8 | 11.1 / 22.4 / 16.4 | 16.6 / 20.7 / 26.8 |
+
+The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 16, 33 and
+50 against 18.52, 35.93 and 51.67 at tt_27C for 264, 330 and 396 uH. Input A senses
+the inductor voltage, whose zero in the lossy loop comes about three codes early
+('Held t_E code against the lossless quarter period').
 
 The planted fault (a v_B tie drawn a tenth of its width) turns vmax_droop from met to
-missed, as the faults check requires. Block benches outside the limits file, run with
-`signoff sim` at the three corners on the schematic, give these figures.
+missed, as the faults check requires. Block benches that no row uses were last run
+with `signoff sim` at the three corners on the schematic, and the cells have not
+changed since.
 
 | Bench | Figure | tt_27C | ss_0C | ff_70C |
 |---|---|---|---|---|
@@ -81,11 +120,29 @@ missed, as the faults check requires. Block benches outside the limits file, run
 | driver | dead_time_ns (least of both directions) | 2.10 | 2.40 | 1.97 |
 | driver | edge_ns | 1.17 | 1.47 | 1.04 |
 | settle | settle_us, with the reference as bias | 128 | 161 | 96 |
-| sensor | decision_ns | 1.5 | 31.3 | 0.7 |
 
-The open items, with their reasons, are in signoff/pending. The whole-circuit runs are
-the main gap: one transition costs one to two minutes of CPU, and the peak detector
-does not trip in the whole circuit at ss_0C and ff_70C.
+The figure below shows one transition of that harvest run at tt_27C (schematic, from
+the CI run), made by `scripts/plot_transition.py`: the extract on the left and the
+flip on the right, with the settle pause cut out.
+
+![One harvest transition at tt_27C](doc/transition_tt.png)
+
+### Run times
+
+Every whole-circuit run is over its budget. The CI run gave these CPU times for one
+thread each, with eight runs at a time on the 8 cores. The analysis is in the note
+'Whole-circuit run time' and the attempts in 'Whole-circuit run time, attempts'.
+
+| Bench | Runs | CPU time per run | Budget |
+|---|---|---|---|
+| harvest | 4 | 1177 s (stopped) to 2097 s | 15 min |
+| calibrate | 9 | 576 to 1498 s | 12 min |
+| ripple | 3 | 2405 to 3002 s | 25 min |
+| startup | 3 | 612 (no first step) to 885 s | 12 min |
+| quiescent | 1 | 38 s | 2 min |
+| sensor | 3 corners and 20 seeds | about 150 s of wall time each | 2 min |
+| peak | 3 | about 420 s of wall time each | 2 min |
+| selector, reference, vernier | 3 to 9 | 1 to 107 s of wall time each | 2 min |
 
 ## 3. Use
 
@@ -93,7 +150,9 @@ The sign-off command `signoff` is required. It is installed on the build machine
 not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-Run the main job, the harvest bench on the whole circuit at the typical corner:
+Run the main job, the harvest bench on the whole circuit at the typical corner. It
+runs 1.0 and 0.5 V pk-pk side by side, takes about 35 minutes and prints
+net_power_uw for each:
 
     make harvest
 
