@@ -8,13 +8,15 @@ Whole-circuit runs stopping in a battery phase
 Symptom
 -------
 
-Some whole-circuit runs stop with 'timestep too small' and no node named
+Some whole-circuit runs (schematic) stop with 'timestep too small' and no node named
 ('cause unrecorded'), always in a battery phase while the drain sensor
 strobes: startup at tt_27C at 3.52 ms (trtol 3), the first calibration trial
 of the calibrate deck at 0.52 ms (trtol 2), and harvest at ss_0C at 29.23 ms
 (trtol 3, the CI run). The same deck with other settings passes the same
 instant (trtol 2 or gear for the startup case, trtol 1, 3 or gear for the
 calibrate case), and a stopped run stops at the same instant when repeated.
+The harvest deck at ss_0C and trtol 2 passed 29.23 ms and stopped at
+50.07 ms, 2 ms before its end.
 
 Cause
 -----
