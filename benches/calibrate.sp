@@ -3,8 +3,11 @@
 .param dvoc    = 1.0
 .param fvib    = 1k
 .param lx      = {lx}
-.param code    = 4
-* Six trials end by 3.1 ms, and the run holds the three flips that follow.
+.param code    = 7
+* A behavioural estimate puts the peaks near 2.0 V and the flip starts near
+* 1.8 V at code 7, so it is the highest safe code at 1.0 V pk-pk. The first
+* peak after reset is not used, six trials end by 3.7 ms, and the run holds
+* the two flips that follow.
 .param tstop   = 4.75m
 
 VVB   VBSRC  0 {vb}

@@ -95,6 +95,7 @@ VLXV  LXVAL 0     {lx}
 * ==============================================================================
 
 * the top cell; signoff supplies its leaf cells
+.include cells/power_stage.sp
 .include cells/varlift.sp
 
 XDUT  SWT SWB PZ VB VDD 0 CLK CLK_REQ RST_N PC2 PC1 PC0

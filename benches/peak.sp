@@ -93,7 +93,8 @@ CPK   PEAK  0     5f
 .param da    = 260u
 .param thc   = 0.5m
 .param dc    = 40u
-.param twait = 90u
+* twait is the shortest arming wait (settle timer's short interval at ff_70C)
+.param twait = 45u
 .param tstop = {2*tha + da + 10u}
 .param falla = {da + 140u + hold}
 .param first = 85u

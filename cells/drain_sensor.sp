@@ -113,10 +113,11 @@ XLNP   LYP    LYN    LXP    VSS sg13_lv_nmos w=1u   l=0.5u
 XLNN   LYN    LYP    LXN    VSS sg13_lv_nmos w=1u   l=0.5u
 XLPP   LYP    LYN    VDD    VDD sg13_lv_pmos w=0.5u l=0.5u
 XLPN   LYN    LYP    VDD    VDD sg13_lv_pmos w=0.5u l=0.5u
-XLRP   LYP    STB    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u
-XLRN   LYN    STB    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u
-XLXP   LXP    STB    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u
-XLXN   LXN    STB    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u
+XLRP   LYP    STB    VDD    VDD sg13_lv_pmos w=1u   l=0.13u         $ wide reset, never loses the race to the held pair
+XLRN   LYN    STB    VDD    VDD sg13_lv_pmos w=1u   l=0.13u
+XLXP   LXP    STB    VDD    VDD sg13_lv_pmos w=1u   l=0.13u
+XLXN   LXN    STB    VDD    VDD sg13_lv_pmos w=1u   l=0.13u
+XLEQ   LYP    STB    LYN    VDD sg13_lv_pmos w=0.5u l=0.13u         $ equalises the outputs during reset
 XCYP   LYP    VSS    cap_cmim w=3u    l=3u                          $ 13 fF
 XCYN   LYN    VSS    cap_cmim w=3u    l=3u
 

@@ -192,6 +192,8 @@ class Switching:
         self.bt_off = crossings(t, bt, vtp, -1)
         self.bb_on = crossings(t, bb, vtp, +1)
         self.bb_off = crossings(t, bb, vtp, -1)
+        self.gt_start_on = bool(gt[0] > vtn)
+        self.gb_start_on = bool(gb[0] > vtn)
         dead_top, _, flip_end_negative = pair_events(self.gt_off, self.bt_on)
         dead_bottom, _, flip_end_positive = pair_events(self.gb_off, self.bb_on)
         self.dead = np.concatenate([dead_top, dead_bottom])
@@ -212,13 +214,43 @@ class Switching:
                 flips.append((earlier[-1], -1))
         return sorted(flips)
 
-    def transition_starts(self):
-        """Start of every short phase: a ground switch closing while the other
-        is on, that is not a flip."""
+    def shorts(self):
+        """(start, kind) of every short: a ground switch closing while the
+        other is on. The switch that opens first names it. The closing one
+        opening first is an extract, the other one opening toward its battery
+        switch is a drain-back, and the other one opening alone is a flip."""
         flip_times = {start for start, _ in self.flip_starts()}
-        starts = [t for t in np.concatenate([self.gt_on, self.gb_on])
-                  if t not in flip_times]
-        return np.sort(np.array(starts))
+        found = []
+        sides = ((self.gt_on, self.gt_off, self.gb_on, self.gb_off, self.bb_on,
+                  self.gb_start_on),
+                 (self.gb_on, self.gb_off, self.gt_on, self.gt_off, self.bt_on,
+                  self.gt_start_on))
+        for closing_on, closing_off, other_on, other_off, other_battery, other_start in sides:
+            for start in closing_on:
+                last_on = other_on[other_on < start]
+                last_off = other_off[other_off < start]
+                if last_on.size:
+                    other_is_on = not last_off.size or last_off[-1] < last_on[-1]
+                else:
+                    other_is_on = other_start and not last_off.size
+                if not other_is_on:
+                    continue
+                own_end = closing_off[closing_off > start]
+                other_end = other_off[other_off > start]
+                if start in flip_times:
+                    kind = "flip"
+                elif other_end.size and (not own_end.size or other_end[0] < own_end[0]):
+                    paired = other_battery.size and np.min(
+                        np.abs(other_battery - other_end[0])) <= PAIR_WINDOW
+                    kind = "drain" if paired else "flip"
+                else:
+                    kind = "extract"
+                found.append((start, kind))
+        return sorted(found)
+
+    def transition_starts(self):
+        """Start of every extract short, the start of a transition."""
+        return np.array([start for start, kind in self.shorts() if kind == "extract"])
 
 
 def inductor_currents(time, current, switching):

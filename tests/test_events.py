@@ -195,6 +195,29 @@ class SwitchEvents(unittest.TestCase):
                                    events.Switching(second).dead.min() * 1e9, delta=1e-6)
 
 
+    def test_drain_back_is_not_a_transition(self):
+        # trial extract on SWT, then a drain-back whose short closes GT again
+        # and whose battery phase opens GB toward BB
+        time = np.linspace(0, 200e-6, 4001)
+        gt = [(0, 0), (10e-6, 0), (10e-6 + EDGE, VMAX), (13e-6, VMAX), (13e-6 + EDGE, 0),
+              (150e-6, 0), (150e-6 + EDGE, VMAX), (200e-6, VMAX)]
+        gb = [(0, VMAX), (153e-6, VMAX), (153e-6 + EDGE, 0), (200e-6, 0)]
+        bt = [(0, VMAX), (13e-6 + 2e-9, VMAX), (13e-6 + 2e-9 + EDGE, 0), (16e-6, 0),
+              (16e-6 + EDGE, VMAX), (200e-6, VMAX)]
+        bb = [(0, VMAX), (153e-6 + 2e-9, VMAX), (153e-6 + 2e-9 + EDGE, 0), (154e-6, 0),
+              (154e-6 + EDGE, VMAX), (200e-6, VMAX)]
+        corners = sorted({p[0] for p in gt + gb + bt + bb})
+        dense = np.unique(np.concatenate([corners, time]))
+        raw = {**replica(dense), "time": dense,
+               "v(xdut.vmax)": np.full(dense.size, VMAX),
+               "v(xdut.g_gt)": resample(gt, dense), "v(xdut.g_gb)": resample(gb, dense),
+               "v(xdut.g_bt)": resample(bt, dense), "v(xdut.g_bb)": resample(bb, dense)}
+        switching = events.Switching(raw)
+        self.assertEqual([kind for _, kind in switching.shorts()], ["extract", "drain"])
+        self.assertEqual(switching.transition_starts().size, 1)
+        self.assertEqual(switching.flip_starts(), [])
+
+
 class RawFiles(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
