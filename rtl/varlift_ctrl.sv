@@ -6,6 +6,7 @@
 module varlift_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       bias_ok,
     input  logic [2:0] precharge,
     input  logic       peak,
     input  logic       dec,
@@ -24,6 +25,7 @@ module varlift_ctrl (
     output logic [1:0] tap,
     output logic       blank,
     output logic       settle_start,
+    output logic       settle_short,
     output logic [5:0] te_code,
     output logic       ready
 );
@@ -43,7 +45,8 @@ module varlift_ctrl (
         BATTERY   = 4'd7,
         SETTLE    = 4'd8,
         FLIP      = 4'd9,
-        RELEASE   = 4'd10
+        RELEASE   = 4'd10,
+        FLIP_ZERO = 4'd11
     } state_t;
 
     localparam logic [6:0] ZERO_LAST    = 7'd16;
@@ -52,7 +55,6 @@ module varlift_ctrl (
     // clock stopped. RELEASE holds its start low for 8 clocks so that DONE has
     // fallen before the controller waits on it again.
     localparam logic [6:0] RELEASE_LAST = 7'd7;
-    localparam logic [6:0] CAL_FLIP     = 7'd84;
 
     state_t     state, next;
     logic [6:0] count;
@@ -61,16 +63,21 @@ module varlift_ctrl (
     logic [5:0] result;
     logic [2:0] trial;
     logic       calibrating;
+    logic       drain;
+    logic       primed;
 
     // =========================================================================
     // Reset synchroniser
     // =========================================================================
 
-    // Release is synchronised because the clock runs while reset is held.
-    logic reset_meta, reset_n;
+    // RST_N and BIAS_OK both reset at once. The release is synchronised on
+    // the clock that the release itself requests.
+    logic reset_in, reset_meta, reset_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    assign reset_in = rst_n & bias_ok;
+
+    always_ff @(posedge clk or negedge reset_in) begin
+        if (!reset_in) begin
             reset_meta <= 1'b0;
             reset_n    <= 1'b0;
         end else begin
@@ -85,7 +92,7 @@ module varlift_ctrl (
 
     logic wait_done, wait_peak, wait_low;
     logic waiting, wake, wake_meta, wake_sync;
-    logic request_set, running;
+    logic request, running;
 
     assign waiting = wait_done | wait_peak | wait_low;
     assign wake    = (wait_done & done) | (wait_peak & peak) | (wait_low & ~peak);
@@ -103,18 +110,21 @@ module varlift_ctrl (
         end
     end
 
-    assign running     = !(state == HOLD || state == ARM || state == SETTLE
-                           || state == WAIT_PEAK || state == WAIT_LOW);
-    assign request_set = ~reset_n | wake;
+    assign running = !(state == HOLD || state == ARM || state == SETTLE
+                       || state == WAIT_PEAK || state == WAIT_LOW);
 
     // Cleared on the falling edge so the gate enable moves only while CLK is
-    // low. Reset sets it, which keeps the clock alive for the synchroniser.
-    always_ff @(negedge clk or posedge request_set) begin
-        if (request_set)
-            clk_req <= 1'b1;
+    // low. The clock stays off through a reset and is requested from its
+    // release until the synchroniser has passed it, which the first falling
+    // edge takes over before reset_n rises.
+    always_ff @(negedge clk or posedge wake) begin
+        if (wake)
+            request <= 1'b1;
         else
-            clk_req <= running | wake_meta | wake_sync;
+            request <= ~reset_n | running | wake_meta | wake_sync;
     end
+
+    assign clk_req = reset_in & (request | ~reset_n);
 
     // =========================================================================
     // Peak synchroniser
@@ -159,17 +169,25 @@ module varlift_ctrl (
 
     always_comb begin
         case (state)
-            RELEASE: last = RELEASE_LAST;
-            ZERO:    last = ZERO_LAST;
-            SHORT:   last = calibrating ? whole + 7'd1 : 7'(short_eighths >> 3) - 7'd1;
-            BATTERY: last = 7'(two_te - 8'd2);
-            FLIP:    last = calibrating ? CAL_FLIP : 7'(two_te - 8'd4);
-            default: last = 7'd0;
+            RELEASE:   last = RELEASE_LAST;
+            ZERO:      last = ZERO_LAST;
+            FLIP_ZERO: last = ZERO_LAST;
+            SHORT:     last = drain ? whole - 7'd1
+                            : calibrating ? whole + 7'd1
+                            : 7'(short_eighths >> 3) - 7'd1;
+            BATTERY:   last = drain ? (whole >> 1) - 7'd1 : whole + 7'd7;
+            FLIP:      last = 7'(two_te - 8'd4);
+            default:   last = 7'd0;
         endcase
     end
 
     assign expired      = count >= last;
     assign skip_extract = !calibrating && level == 3'd7;
+
+    // v_PZ read against the half's polarity at the first flip strobe
+    logic reversed;
+
+    assign reversed = !(dec ^ half);
 
     // =========================================================================
     // Next state
@@ -183,21 +201,29 @@ module varlift_ctrl (
             RELEASE:   if (expired) next = ARM;
             ARM:       if (wake_sync) next = state_t'(peak_sync ? WAIT_LOW : WAIT_PEAK);
             WAIT_LOW:  if (wake_sync) next = RELEASE;
-            WAIT_PEAK: if (wake_sync) next = ZERO;
+            WAIT_PEAK: if (wake_sync) next = state_t'(primed ? ZERO : HOLD);
             ZERO:      if (expired) next = state_t'(skip_extract ? SETTLE : SHORT);
             SHORT:     if (expired) next = BATTERY;
-            BATTERY:   if (expired || (count != 7'd0 && dec)) next = SETTLE;
-            SETTLE:    if (wake_sync) next = FLIP;
-            FLIP:      if (expired) next = HOLD;
+            BATTERY:   if (expired || (count != 7'd0 && dec))
+                           next = state_t'(drain ? HOLD : SETTLE);
+            SETTLE:    if (wake_sync) next = state_t'(calibrating ? ZERO : FLIP_ZERO);
+            FLIP_ZERO: if (expired) next = FLIP;
+            FLIP:      if (expired || (count == 7'd0 && reversed)) next = HOLD;
             default:   next = HOLD;
         endcase
     end
 
-    logic flip_end, decide, half_next;
+    logic flip_end, drain_turn, drain_end, drain_next, decide, half_next;
 
-    assign flip_end  = state == FLIP && next == HOLD;
-    assign decide    = state == SHORT && next == BATTERY && calibrating;
-    assign half_next = half ^ flip_end;
+    // The drain-back takes over the other half at its battery phase, so the
+    // interlock equations below give the mirrored switches.
+    assign flip_end   = state == FLIP && next == HOLD;
+    assign drain_turn = drain && state == SHORT && next == BATTERY;
+    assign drain_end  = drain && state == BATTERY && next == HOLD;
+    assign drain_next = (next == ZERO || next == SHORT || next == BATTERY)
+                        && (drain || state == SETTLE);
+    assign decide     = state == SHORT && next == BATTERY && calibrating && !drain;
+    assign half_next  = half ^ flip_end ^ drain_turn;
 
     // =========================================================================
     // Step clock
@@ -209,7 +235,7 @@ module varlift_ctrl (
     logic step, step_clk;
 
     assign step = next != state
-                  || (state == ZERO && count == AZ_LAST)
+                  || ((state == ZERO || state == FLIP_ZERO) && count == AZ_LAST)
                   || ((state == SHORT || state == FLIP) && count == 7'd0);
 
     varlift_step_gate step_gate (
@@ -240,12 +266,19 @@ module varlift_ctrl (
             trial     <= 3'd0;
             te_code   <= 6'd0;
             ready     <= 1'b0;
+            drain     <= 1'b0;
+            primed    <= 1'b0;
             wait_done <= 1'b0;
             wait_peak <= 1'b0;
             wait_low  <= 1'b0;
         end else begin
             state <= next;
             half  <= half_next;
+            drain <= drain_next;
+
+            // The first peak after a reset only arms the detector again
+            if (state == WAIT_PEAK && next == HOLD)
+                primed <= 1'b1;
 
             if (state == WAIT_PEAK && next == ZERO)
                 level <= precharge;
@@ -254,7 +287,7 @@ module varlift_ctrl (
             if (decide && (dec ^ half))
                 result <= code;
 
-            if (flip_end && calibrating) begin
+            if (drain_end) begin
                 if (trial == 3'd5) begin
                     ready   <= 1'b1;
                     te_code <= result;
@@ -280,9 +313,15 @@ module varlift_ctrl (
     assign gt_next      = half_next | ground_both;
     assign gb_next      = !half_next | ground_both;
 
+    logic first_flip, select_a;
+
+    assign first_flip = next == FLIP && state == FLIP_ZERO;
+    assign select_a   = (calibrating && !drain_next && (next == ZERO || next == SHORT))
+                        || next == FLIP_ZERO || first_flip;
+
     always_ff @(posedge step_clk or negedge reset_n) begin
         if (!reset_n) begin
-            gt_on        <= 1'b0;
+            gt_on        <= 1'b1;
             gb_on        <= 1'b1;
             bt_on        <= 1'b0;
             bb_on        <= 1'b0;
@@ -294,6 +333,7 @@ module varlift_ctrl (
             tap          <= 2'd0;
             blank        <= 1'b1;
             settle_start <= 1'b0;
+            settle_short <= 1'b0;
         end else begin
             gt_on <= gt_next;
             gb_on <= gb_next;
@@ -302,18 +342,26 @@ module varlift_ctrl (
             bt_on <= battery_side & !half_next & !gt_next;
             bb_on <= battery_side &  half_next & !gb_next;
 
-            tie_on <= (next == SHORT || next == BATTERY || next == SETTLE || next == FLIP)
+            // From one clock into the first short until the transfer ends
+            tie_on <= !(next == HOLD || next == START)
                       && (tie_on || state == SHORT || state == FLIP);
 
-            sen_en   <= next == ZERO || next == SHORT || next == BATTERY;
-            sen_az   <= next == ZERO && !(state == ZERO && count >= AZ_LAST);
-            sen_sela <= calibrating && (next == ZERO || next == SHORT);
+            sen_en   <= next == ZERO || next == SHORT || next == BATTERY
+                        || next == FLIP_ZERO || first_flip;
+            sen_az   <= (next == ZERO || next == FLIP_ZERO)
+                        && !((state == ZERO || state == FLIP_ZERO) && count >= AZ_LAST);
+            sen_sela <= select_a;
             sen_side <= half_next;
-            tap      <= (calibrating && (next == ZERO || next == SHORT)) ? third : 2'd0;
+
+            // Tap 2 at a flip strobes 2/3 of a clock after both grounds close
+            tap <= !select_a ? 2'd0
+                 : (next == FLIP_ZERO || next == FLIP) ? 2'd2
+                 : third;
 
             blank        <= !(next == RELEASE || next == ARM || next == WAIT_LOW
                               || next == WAIT_PEAK);
             settle_start <= next == HOLD || next == ARM || next == SETTLE;
+            settle_short <= next == ARM;
         end
     end
 
@@ -327,7 +375,8 @@ module varlift_ctrl (
             stb_en <= 1'b0;
         else
             stb_en <= state == BATTERY
-                      || (state == SHORT && calibrating && count == whole - 7'd1);
+                      || (state == SHORT && calibrating && !drain && count == whole - 7'd1)
+                      || (state == FLIP_ZERO && count == ZERO_LAST);
     end
 
 endmodule

@@ -4,8 +4,8 @@
 `timescale 1ns/1ps
 
 module cosim_probe (
-    input  wire [7:0]  din,
-    output wire [21:0] dout
+    input  wire [8:0]  din,
+    output wire [22:0] dout
 );
 
     assign dout = {1'b1, 13'd0, din};
