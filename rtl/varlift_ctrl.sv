@@ -184,7 +184,7 @@ module varlift_ctrl (
     assign expired      = count >= last;
     assign skip_extract = !calibrating && level == 3'd7;
 
-    // v_PZ read against the half's polarity at the first flip strobe
+    // v_PZ read against the half's polarity at the flip strobe
     logic reversed;
 
     assign reversed = !(dec ^ half);
@@ -208,7 +208,7 @@ module varlift_ctrl (
                            next = state_t'(drain ? HOLD : SETTLE);
             SETTLE:    if (wake_sync) next = state_t'(calibrating ? ZERO : FLIP_ZERO);
             FLIP_ZERO: if (expired) next = FLIP;
-            FLIP:      if (expired || (count == 7'd0 && reversed)) next = HOLD;
+            FLIP:      if (expired || (count == 7'd1 && reversed)) next = HOLD;
             default:   next = HOLD;
         endcase
     end
@@ -236,7 +236,8 @@ module varlift_ctrl (
 
     assign step = next != state
                   || ((state == ZERO || state == FLIP_ZERO) && count == AZ_LAST)
-                  || ((state == SHORT || state == FLIP) && count == 7'd0);
+                  || ((state == SHORT || state == FLIP) && count == 7'd0)
+                  || (state == FLIP && count == 7'd1);
 
     varlift_step_gate step_gate (
         .clk    (clk),
@@ -313,11 +314,15 @@ module varlift_ctrl (
     assign gt_next      = half_next | ground_both;
     assign gb_next      = !half_next | ground_both;
 
-    logic first_flip, select_a;
+    logic first_flip, flip_read, select_a;
 
+    // The flip's decision is taken on its second edge, so that a late tap-2
+    // strobe at the slow corner still settles first, and the sensor stays on
+    // until then.
     assign first_flip = next == FLIP && state == FLIP_ZERO;
+    assign flip_read  = first_flip || (state == FLIP && next == FLIP && count == 7'd0);
     assign select_a   = (calibrating && !drain_next && (next == ZERO || next == SHORT))
-                        || next == FLIP_ZERO || first_flip;
+                        || next == FLIP_ZERO || flip_read;
 
     always_ff @(posedge step_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -347,7 +352,7 @@ module varlift_ctrl (
                       && (tie_on || state == SHORT || state == FLIP);
 
             sen_en   <= next == ZERO || next == SHORT || next == BATTERY
-                        || next == FLIP_ZERO || first_flip;
+                        || next == FLIP_ZERO || flip_read;
             sen_az   <= (next == ZERO || next == FLIP_ZERO)
                         && !((state == ZERO || state == FLIP_ZERO) && count >= AZ_LAST);
             sen_sela <= select_a;

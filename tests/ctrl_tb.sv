@@ -682,22 +682,22 @@ module ctrl_tb;
                 t_end = t_batt2_fall;
             end else begin
                 flips = flips + 1;
-                want  = flip_reverse ? 1 : two_te_of(trans_code) - 3;
+                want  = flip_reverse ? 2 : two_te_of(trans_code) - 3;
                 expect_int("flip clocks", clocks(t_short2_fall - t_short2_rise), want);
-                if (want == 1)
+                if (want == 2)
                     early_flips = early_flips + 1;
                 expect_int("input A strobes at the flip", strobes_a, 1);
                 expect_int("flip strobe offset, ps",
                            $rtoi((t_strobe_a - t_short2_rise) * 1000.0 + 0.5),
                            $rtoi(2.0 * T / 3.0 * 1000.0 + 0.5));
                 expect_int("sensor off after the flip decision, clocks",
-                           clocks(t_en2_fall - t_short2_rise), 1);
+                           clocks(t_en2_fall - t_short2_rise), 2);
                 expect_int("battery switch at a flip", had_battery2, 0);
                 t_end = t_short2_fall;
             end
 
             // Tie, from one clock into the first short until the transfer ends
-            want = had_short || (!trans_cal && !flip_reverse);
+            want = had_short || !trans_cal;
             expect_int("tie raised", had_tie, want);
             if (want) begin
                 expect_int("tie after both grounds, clocks",
