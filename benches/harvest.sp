@@ -7,12 +7,13 @@
 .param lx      = 330u
 .param code    = {dvoc > 0.75 ? 4 : 3}
 
-* Calibration ends with the sixth peak (3 periods), two transitions settle
-* the pre-charge, and the window of two periods starts a quarter period after
-* a peak, so it holds exactly four transitions.
+* The first peak after reset is not used and calibration ends with the
+* seventh (3.5 periods), two transitions settle the pre-charge, and the
+* window of two periods starts a quarter period after a peak, so it holds
+* exactly four transitions.
 .param tper    = {1/fvib}
-.param twin0   = {4.25*tper}
-.param twin1   = {6.25*tper}
+.param twin0   = {4.75*tper}
+.param twin1   = {6.75*tper}
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}

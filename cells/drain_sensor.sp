@@ -45,10 +45,10 @@ XT3    TAIL3  BIAS2  VB     VB  sg13_hv_pmos w=1u   l=0.5u m=15
 *==============================================================================
 * Inputs
 *==============================================================================
-* input A attenuator, k = 0.05
-XCAP   PZ     GP     cap_cmim w=12u   l=12u                         $ 0.22 pF
+* input A attenuator, k = 0.1
+XCAP   PZ     GP     cap_cmim w=17u   l=17u                         $ 0.43 pF, halves the offset referred to v_PZ
 XCBP   GP     VSS    cap_cmim w=51.5u l=51.5u                       $ 4.0 pF
-XCAN   SWT    GN     cap_cmim w=12u   l=12u
+XCAN   SWT    GN     cap_cmim w=17u   l=17u
 XCBN   GN     VSS    cap_cmim w=51.5u l=51.5u
 XCMN   GN     VSS    cap_cmim w=2u    l=2u                          $ 6 fF, matches the wider XBP junction on GP
 XRP    GP     AZ     VSS    VSS sg13_hv_nmos w=0.5u l=1u            $ long, GP sits below ground in input A

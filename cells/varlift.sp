@@ -20,11 +20,11 @@ XPS   SWT  SWB  VB   SWD  SBD  VBI  VMAX G_GT G_GB G_BT G_BB
 * Sensing, bias and timing
 * ==============================================================================
 
-XREF  VBI  VSS  IB_PK IB_DS IB_ST reference
+XREF  VBI  VSS  IB_PK IB_DS IB_ST VDD BIAS_OK reference
 XPK   SWD  SBD  BLANK PEAK IB_PK VDD VSS peak_detector
 XDS   PZ   SWD  SBD  SEN_EN SEN_AZ SEN_SELA SEN_SIDE STB DEC IB_DS VBI VDD VSS
 +     drain_sensor
-XST   SETTLE_START DONE IB_ST VDD VSS settle_timer
+XST   SETTLE_START SETTLE_SHORT DONE IB_ST VDD VSS settle_timer
 XSV   GCLK STB_EN TAP1 TAP0 STB VDD VSS strobe_vernier
 XCG   CLK  CLK_REQ GCLK VDD VSS clock_gate
 
@@ -32,17 +32,17 @@ XCG   CLK  CLK_REQ GCLK VDD VSS clock_gate
 * Controller
 * ==============================================================================
 
-AIN   [GCLK RST_N PRECHARGE2 PRECHARGE1 PRECHARGE0 PEAK DEC DONE]
-+     [D_CLK D_RSTN D_PC2 D_PC1 D_PC0 D_PEAK D_DEC D_DONE] ctrl_in
-ACTRL [D_CLK D_RSTN D_PC2 D_PC1 D_PC0 D_PEAK D_DEC D_DONE]
+AIN   [GCLK RST_N BIAS_OK PRECHARGE2 PRECHARGE1 PRECHARGE0 PEAK DEC DONE]
++     [D_CLK D_RSTN D_BIAS D_PC2 D_PC1 D_PC0 D_PEAK D_DEC D_DONE] ctrl_in
+ACTRL [D_CLK D_RSTN D_BIAS D_PC2 D_PC1 D_PC0 D_PEAK D_DEC D_DONE]
 +     [~D_GT ~D_GB ~D_BT ~D_BB ~D_TIE ~D_REQ ~D_EN ~D_AZ ~D_SELA ~D_SIDE
-+      ~D_STB ~D_TAP1 ~D_TAP0 ~D_BLANK ~D_SETTLE
++      ~D_STB ~D_TAP1 ~D_TAP0 ~D_BLANK ~D_SETTLE ~D_SHORT
 +      ~D_TE5 ~D_TE4 ~D_TE3 ~D_TE2 ~D_TE1 ~D_TE0 ~D_READY] ctrl
 AOUT  [D_GT D_GB D_BT D_BB D_TIE D_REQ D_EN D_AZ D_SELA D_SIDE
-+      D_STB D_TAP1 D_TAP0 D_BLANK D_SETTLE
++      D_STB D_TAP1 D_TAP0 D_BLANK D_SETTLE D_SHORT
 +      D_TE5 D_TE4 D_TE3 D_TE2 D_TE1 D_TE0 D_READY]
 +     [N_GT N_GB N_BT N_BB N_TIE N_REQ N_EN N_AZ N_SELA N_SIDE
-+      N_STB N_TAP1 N_TAP0 N_BLANK N_SETTLE
++      N_STB N_TAP1 N_TAP0 N_BLANK N_SETTLE N_SHORT
 +      N_TE5 N_TE4 N_TE3 N_TE2 N_TE1 N_TE0 N_READY] ctrl_out
 
 * output inverters
@@ -61,6 +61,7 @@ XIT1  TAP1         N_TAP1   VDD VSS sg13g2_inv_1
 XIT0  TAP0         N_TAP0   VDD VSS sg13g2_inv_1
 XIBL  BLANK        N_BLANK  VDD VSS sg13g2_inv_1
 XIST  SETTLE_START N_SETTLE VDD VSS sg13g2_inv_1
+XISS  SETTLE_SHORT N_SHORT  VDD VSS sg13g2_inv_1
 XIE5  TE_CODE5     N_TE5    VDD VSS sg13g2_inv_1
 XIE4  TE_CODE4     N_TE4    VDD VSS sg13g2_inv_1
 XIE3  TE_CODE3     N_TE3    VDD VSS sg13g2_inv_1

@@ -86,17 +86,18 @@ fixes are part of the block design and the controller.
      - Power-up at 3.0 V pk-pk with v_B = 2.0 V. Trials without a flip pump
        |v_PZ| to 4.5 V.
      - High
-     - Every calibration trial ends with a fixed flip of 2 t_E(0) less one
-       clock (85 clocks), shorter than the shortest half period.
+     - First a fixed flip closed every trial. That flip started from a
+       reversed v_PZ (DR-12), so each trial now ends with a drain-back
+       extract of the opposite polarity, which empties the transducer.
      - A recorded calibrate run at 3.0 V pk-pk, planned and not built yet
-       (signoff/pending, calibrate-3v). The controller testbench
-       checks the calibration flip length.
+       (signoff/pending, calibrate-3v). The controller testbench checks
+       every drain-back.
    * - DR-9
      - Code 7 at 1.0 V pk-pk. The battery phase starts at zero current and the
        sensor never sees reversal, so GB and BT stay on.
      - High
-     - The battery phase times out at 2 t_E less one clock and is skipped at
-       code 7.
+     - The extract's battery phase is skipped at code 7, and every battery
+       phase has a time-out (DR-19).
      - The controller testbench with a sensor that never trips, and codes 6
        and 7 in the planned code sweep (signoff/pending, sweep-codes).
    * - DR-10
@@ -107,3 +108,105 @@ fixes are part of the block design and the controller.
        the NMOS junction.
      - Row flip_end (harvest, forward current at every flip end) and the flip
        length checks of the controller testbench.
+   * - DR-11
+     - The residual row taken on small flips. At code 4 and 1 kHz a flip
+       starts near 0.85 V, where a t_E error of 15 LSB still meets 0.12 V.
+     - High
+     - The calibrate bench runs at code 7, the highest safe code at 1.0 V
+       pk-pk, and prints the voltage at the start of every measured flip.
+     - Project row flip_start (calibrate, at least 1.5 V at 264, 330 and
+       396 uH) beside the locked row residual.
+   * - DR-12
+     - A calibration flip that starts from a reversed v_PZ ends early and
+       drives the released node upward, to 3.7 V at 2 V pk-pk and v_B = 3 V.
+     - High
+     - No flip before READY. A trial ends with the settle pause, GB still on,
+       and a drain-back extract of the opposite polarity at t_E(trial).
+     - Row swnode_peak_cal (calibrate). The controller testbench checks the
+       switch states of every drain-back. The recorded run at 3.0 V pk-pk is
+       pending (calibrate-3v).
+   * - DR-13
+     - v_B ramping with RST_N released. The search starts on a partial supply
+       and holds a code 20 LSB short.
+     - High
+     - BIAS_OK from the reference holds the controller in reset until the
+       bias current and v_B are up, and its fall restarts the search.
+     - Project row code_error (startup, held code within 3 LSB of the code of
+       (pi/2) sqrt(L_X x 14.5 nF)). The reference bench prints the v_B at
+       which BIAS_OK rises and falls. The controller testbench drops BIAS_OK
+       in every phase.
+   * - DR-14
+     - CLK running at the pin and a wake 1 ns before CLK falls. A lone NAND2
+       passes a 1 ns clock pulse.
+     - High
+     - The clock gate admits a wake only while CLK is low, from kit cells
+       at transistor level, with no VDD energy per idle clock edge.
+     - Project row wake_gclk_min (wake bench, wake swept over one clock
+       period, every corner). Runts on the first two edges after a wake in
+       the controller testbench.
+   * - DR-15
+     - One fixed ripple phase may never place an edge in a sensor decision.
+     - Medium
+     - The ripple bench applies the ripple in windows around every decision
+       and over the armed stretch before every peak.
+     - Locked rows ripple_code and ripple_trigger. The sensor bench sweep of
+       the ripple phase over the decision window is not built yet
+       (signoff/pending, sensor-ripple).
+   * - DR-16
+     - A 40 mV input-A offset stores 87 ns of t_E error, which a 2 V flip
+       turns into 87 mV.
+     - Medium
+     - The residual budget is kept in time and input A is held to 5 mV
+       (3 sigma) referred to v_PZ.
+     - Project row sensor_offset_a (sensor bench, 20 mismatch seeds). The
+       model bench is not built yet (signoff/pending, model).
+   * - DR-17
+     - Codes 0 and 1 at 3.0 V pk-pk leave v_PZ reversed after the extract,
+       and the flip that follows ends early into a released node.
+     - High
+     - The sensor reads the sign of v_PZ at input A in the flip's first
+       clock, and a reversed reading ends the flip on its second edge.
+     - The controller testbench with reversed readings. The recorded code
+       sweep at 3.0 V pk-pk is pending (sweep-codes).
+   * - DR-18
+     - An exchange of the ground switches at a trial's battery end opens GB
+       with about 1 mA flowing and lifts SWB to 3.6 V.
+     - High
+     - No exchange. The settle pause runs with GB on, so the current dies in
+       GT's junction, and the drain-back starts from there.
+     - Row swnode_peak_cal (calibrate).
+   * - DR-19
+     - A missed input-B decision with a 2 t_E time-out pulls the energy back
+       from v_B and leaves v_PZ near 3.4 V.
+     - High
+     - Time-outs of t_E plus 8 clocks for an extract and t_E/2 for a
+       drain-back.
+     - The controller testbench with a sensor that never trips in either
+       phase. The recorded harvest with input B held low for one transition
+       is pending (missed-decision).
+   * - DR-20
+     - A wake inside the gate's balance point still gives a partial pulse.
+     - Medium
+     - Every register that the first two edges after a wake reach is a
+       synchroniser, holds a constant in the wait states or sits behind the
+       step-clock gate.
+     - Runts of 1 to 3 ns on the first two edges after a wake, 16 phases,
+       in the controller testbench.
+   * - DR-21
+     - 280 clock cycles per transition at the first cut's cost make CI take
+       22 to 75 minutes.
+     - Medium
+     - A working target of 40 s per transition, analog timers for the long
+       waits, and startup checked against the code of L_X instead of a
+       second calibration.
+     - CI prints the run time of every bench. The budgets are not met yet
+       (signoff/pending, run-time).
+   * - DR-22
+     - A reset during a flip that opens GT forces up to 7.9 mA into SWT.
+     - Medium
+     - Reset holds both ground switches on and every other switch off, and
+       the first peak after a release is not used.
+     - Project rows reset_node_peak and reset_vpz_peak (reset bench, every
+       corner) and resets in every phase in the controller testbench. A reset
+       inside a battery phase at v_B = 3.0 V lifts the node to v_B plus a
+       junction drop (note 'Reset inside a battery phase').
