@@ -116,7 +116,7 @@ VRA2  VDDA  VDDA1 pulse(0 0.1 {2*tha - 300u} 10n 10n 490n 1u 550)
 VDDC  VDDC0 0     {vdd}
 VRC   VDDC  VDDC0 pulse(0 0.1 {2*tha - 300u} 10n 10n 490n 1u 550)
 
-XREF  VB 0 IBA IBB IBC reference
+XREF  VB 0 IBA IBB IBC VDDB OKA reference
 XA    SWTA SWBA BLA PKA IBA VDDA VDRV VB half_cycles f=120 dvoc=0.5 vpc=0.5  vr=0.5 d={da} hold={hold}
 XB    SWTB SWBB BLB PKB IBB VDDB VDRV VB half_cycles f=120 dvoc=1.0 vpc=2.0  vr=2.0 d={da} hold={hold}
 XC    SWTC SWBC BLC PKC IBC VDDC VDRV VB half_cycles f=1k  dvoc=1.0 vpc=0.03 vr=0.3 d={dc} hold={hold}
@@ -126,7 +126,7 @@ VVBP  VBP   0     pwl(0 0 20u 0 25u {vb})
 VDDD  VDDD  0     {vdd}
 VDDE  VDDE  0     {vdd}
 VIBX  IBX   0     0.8
-XREFP VBP 0 IBD IBE IBX reference
+XREFP VBP 0 IBD IBE IBX VDDD OKP reference
 XD    SWTD SWBD BLD PKD IBD VDDD VDRV VB half_cycles f=120 dvoc=0.5 vpc=0.5  vr=0.5 d={da} hold={hold} first={first}
 XE    SWTE SWBE BLE PKE IBE VDDE VDRV VB half_cycles f=1k  dvoc=1.0 vpc=0.03 vr=0.3 d={dc} hold={hold} first={first}
 

@@ -119,7 +119,7 @@ VMDD   vdd      vdd_dut  0
 * The reference runs from a clean v_B: its start-up node is a few-nA node
 * behind 1.5 pF, and the ring above stalled trapezoidal runs there.
 VVBR   vbr      0        {vb}
-XREF   vbr      0        vdd ibias vdd reference
+XREF   vbr      0        vdd ibias vdd vdd bias_ok reference
 
 *==============================================================================
 * Power stage stand-in

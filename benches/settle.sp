@@ -7,7 +7,7 @@ CDN  DONE 0 5f
 
 * bias from the reference
 VVB  VB 0 {vb}
-XREF VB 0 IBIAS NC2 NC3 reference
+XREF VB 0 IBIAS NC2 NC3 VDD NC4 reference
 
 VM   VDD VDDT 0
 XST  START DONE IBIAS VDDT 0 settle_timer
