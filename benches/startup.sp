@@ -13,7 +13,9 @@ VRST  RSTS   0 pwl(0 0 0.3u 0 0.31u {vdd})
 VFREE FREE   0 0
 .include benches/fixture.sp
 
-.tran 5n {tstop} 0 5u
+* Steps of at most 0.5 us while v_B ramps. Longer trapezoidal steps failed
+* to converge where the BIAS_OK latch hands over from its v_B-absent default.
+.tran 5n {tstop} 0 0.5u
 .save v(READY) v(VDDSRC) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL)
 
 .control
