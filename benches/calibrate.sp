@@ -6,9 +6,10 @@
 .param code    = 7
 * A behavioural estimate puts the peaks near 2.0 V and the flip starts near
 * 1.8 V at code 7, so it is the highest safe code at 1.0 V pk-pk. The first
-* peak after reset is not used, six trials end by 3.7 ms, and the run holds
-* the two flips that follow.
-.param tstop   = 4.75m
+* peak after reset is not used and READY rises near 4.2 ms. The pre-charge
+* then builds up over four flips, and the residual is taken on the two flips
+* that follow.
+.param tstop   = 7.25m
 
 VVB   VBSRC  0 {vb}
 VVDD  VDDSRC 0 {vdd}

@@ -76,15 +76,35 @@ RPC0  PCS0  PC0   1k
 * ==============================================================================
 
 * One copy of each switch cell at |v_DS| = 0.1 V, its gate ramped while the
-* run powers up, where the time steps are short. The event figures take their
+* run powers up. The ramps have a corner every 30 mV, so that every run takes
+* a step there whatever its own steps are. The event figures take their
 * threshold crossings (100 nA x W/L) from these, at the corner of the run.
 VRPN  RPND  0     0.1
-VRNG  RPNG  0     pwl(0 0 0.5u 1.5)
+VRNG  RPNG  0     pwl(0n 0.00 10n 0.03 20n 0.06 30n 0.09 40n 0.12 50n 0.15 60n 0.18 70n 0.21
++     80n 0.24 90n 0.27 100n 0.30 110n 0.33 120n 0.36 130n 0.39 140n 0.42
++     150n 0.45 160n 0.48 170n 0.51 180n 0.54 190n 0.57 200n 0.60 210n 0.63
++     220n 0.66 230n 0.69 240n 0.72 250n 0.75 260n 0.78 270n 0.81 280n 0.84
++     290n 0.87 300n 0.90 310n 0.93 320n 0.96 330n 0.99 340n 1.02 350n 1.05
++     360n 1.08 370n 1.11 380n 1.14 390n 1.17 400n 1.20 410n 1.23 420n 1.26
++     430n 1.29 440n 1.32 450n 1.35 460n 1.38 470n 1.41 480n 1.44 490n 1.47
++     500n 1.50)
 XRPN  RPND  RPNG  0    switch_n
 VRPS  RPPS  0     {vb}
 VRPP  RPPS  RPPX  0
 VRPD  RPPD  0     {vb - 0.1}
-VRPG  RPPG  0     pwl(0 {vb} 0.5u {vb - 1.5})
+VRPG  RPPG  0     pwl(0n {vb-0.00} 10n {vb-0.03} 20n {vb-0.06} 30n {vb-0.09} 40n {vb-0.12}
++     50n {vb-0.15} 60n {vb-0.18} 70n {vb-0.21} 80n {vb-0.24}
++     90n {vb-0.27} 100n {vb-0.30} 110n {vb-0.33} 120n {vb-0.36}
++     130n {vb-0.39} 140n {vb-0.42} 150n {vb-0.45} 160n {vb-0.48}
++     170n {vb-0.51} 180n {vb-0.54} 190n {vb-0.57} 200n {vb-0.60}
++     210n {vb-0.63} 220n {vb-0.66} 230n {vb-0.69} 240n {vb-0.72}
++     250n {vb-0.75} 260n {vb-0.78} 270n {vb-0.81} 280n {vb-0.84}
++     290n {vb-0.87} 300n {vb-0.90} 310n {vb-0.93} 320n {vb-0.96}
++     330n {vb-0.99} 340n {vb-1.02} 350n {vb-1.05} 360n {vb-1.08}
++     370n {vb-1.11} 380n {vb-1.14} 390n {vb-1.17} 400n {vb-1.20}
++     410n {vb-1.23} 420n {vb-1.26} 430n {vb-1.29} 440n {vb-1.32}
++     450n {vb-1.35} 460n {vb-1.38} 470n {vb-1.41} 480n {vb-1.44}
++     490n {vb-1.47} 500n {vb-1.50})
 XRPP  RPPD  RPPG  RPPX RPPX switch_p
 
 * L_X of the run, for the code figures

@@ -13,6 +13,11 @@ VRST  RSTS   0 pwl(0 0 0.3u 0 0.31u {vdd})
 VFREE FREE   0 0
 .include benches/fixture.sp
 
+* With v_B at zero the v_B domain floats, and at ss_0C neither gmin nor
+* source stepping found an operating point. A 1 Tohm shunt on every node
+* gives each one a path, at a few pA.
+.option rshunt=1e12
+
 * Steps of at most 0.5 us while v_B ramps. Longer trapezoidal steps failed
 * to converge where the BIAS_OK latch hands over from its v_B-absent default.
 .tran 5n {tstop} 0 0.5u

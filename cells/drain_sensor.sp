@@ -45,21 +45,21 @@ XT3    TAIL3  BIAS2  VB     VB  sg13_hv_pmos w=1u   l=0.5u m=15
 *==============================================================================
 * Inputs
 *==============================================================================
-* input A attenuator, k = 0.1
-XCAP   PZ     GP     cap_cmim w=17u   l=17u                         $ 0.43 pF, halves the offset referred to v_PZ
+* input A attenuator, k = 0.11
+XCAP   PZ     GP     cap_cmim w=18u   l=18u                         $ 0.49 pF, offset referred to v_PZ falls with k
 XCBP   GP     VSS    cap_cmim w=51.5u l=51.5u                       $ 4.0 pF
-XCAN   SWT    GN     cap_cmim w=17u   l=17u
+XCAN   SWT    GN     cap_cmim w=18u   l=18u
 XCBN   GN     VSS    cap_cmim w=51.5u l=51.5u
-XCMN   GN     VSS    cap_cmim w=2u    l=2u                          $ 6 fF, matches the wider XBP junction on GP
+XCMN   GN     VSS    cap_cmim w=2.8u  l=2.8u                        $ 12 fF, matches the wider XBP junction on GP
 XRP    GP     AZ     VSS    VSS sg13_hv_nmos w=0.5u l=1u            $ long, GP sits below ground in input A
 XRN    GN     AZ     VSS    VSS sg13_hv_nmos w=0.5u l=1u
 
 * input B, on from the battery phase and while disabled
 * The BSEL switch on GN ties it to REFB, which sets the late bias.
-XXB    SWB    SWT    MID    VSS sg13_hv_nmos w=4u   l=0.45u         $ gate at v_B, low R_on against PZ feed-through
-XXT    SWT    SWB    MID    VSS sg13_hv_nmos w=4u   l=0.45u
-XBP    MID    BSEL   GP     VSS sg13_hv_nmos w=12u  l=0.45u         $ PZ couples to GP through C_a in input B
-XBN    REFB   BSEL   GN     VSS sg13_hv_nmos w=4u   l=0.45u
+XXB    SWB    SWT    MID    VSS sg13_hv_nmos w=8u   l=0.45u         $ gate at v_B, low R_on against PZ feed-through
+XXT    SWT    SWB    MID    VSS sg13_hv_nmos w=8u   l=0.45u
+XBP    MID    BSEL   GP     VSS sg13_hv_nmos w=24u  l=0.45u         $ PZ couples to GP through C_a in input B
+XBN    REFB   BSEL   GN     VSS sg13_hv_nmos w=8u   l=0.45u
 
 *==============================================================================
 * Preamplifier on v_B

@@ -25,6 +25,10 @@ PAIR_WINDOW = 20e-9
 
 CLOCK = 62.5e-9
 
+# The drain-back leaves the transducer empty at READY, and the pre-charge
+# takes about four half cycles to build up to its working level.
+BUILD_UP_FLIPS = 4
+
 
 # ==============================================================================
 # Raw files
@@ -344,13 +348,14 @@ def harvest_figures(raw, levels=None):
 
 
 def residuals(raw, switching, t_ready):
-    """v_PZ at the start of each flip after ready, and |v_PZ| at t_E(code)
-    into it."""
+    """v_PZ at the start of each flip after the pre-charge has built up, and
+    |v_PZ| at t_E(code) into it."""
     time = vector(raw, "time")
     vpz = vector(raw, "v(pz)") - vector(raw, "v(swb)")
     starts = np.array([start for start, _ in switching.flip_starts() if start > t_ready])
+    starts = starts[BUILD_UP_FLIPS:]
     if not starts.size:
-        raise ValueError("no flip after ready")
+        raise ValueError(f"no flip after the first {BUILD_UP_FLIPS} after ready")
     ends = starts + te_seconds(te_code(raw))
     return np.abs(value_at(time, vpz, starts)), np.abs(value_at(time, vpz, ends))
 

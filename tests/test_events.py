@@ -6,6 +6,7 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -315,9 +316,14 @@ class BenchFigures(unittest.TestCase):
         vectors["v(swb)"] = np.zeros(time.size)
         self.assertEqual(events.te_code(vectors), code)
         switching = events.Switching(vectors)
-        starts, values = events.residuals(vectors, switching, events.ready_time(vectors))
+        with mock.patch.object(events, "BUILD_UP_FLIPS", 0):
+            starts, values = events.residuals(vectors, switching, events.ready_time(vectors))
         self.assertAlmostEqual(values[0], 0.05, delta=1e-3)
         self.assertAlmostEqual(starts[0], abs(0.05 - 0.3 * t_e / 1e-6), delta=1e-3)
+        # the one flip of this run is a build-up flip in a real run
+        with mock.patch.object(events, "BUILD_UP_FLIPS", 1):
+            with self.assertRaises(ValueError):
+                events.residuals(vectors, switching, events.ready_time(vectors))
 
     def test_false_trigger_counts(self):
         time, vectors = positive_transition()

@@ -41,13 +41,39 @@ end of a trial transfer.
 | selector | cells/selector.sp | v_MAX = max(SWT, SWB, v_B), v_B tie PFET, 50 pF reservoir |
 | level_shifter | cells/level_shifter.sp | latch shifter from VDD to v_B or v_MAX |
 | peak_detector | cells/peak_detector.sp | MIM differentiator into a comparator whose offset is stored while blanked |
-| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A and B, bias from the reference |
-| reference | cells/reference.sp | beta multiplier with start-up, about 12 nA per output |
-| settle_timer | cells/settle_timer.sp | 128 us from the reference current into a MIM capacitor |
+| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A (MIM attenuator, k = 0.11) and B, bias from the reference |
+| reference | cells/reference.sp | beta multiplier with start-up, about 12 nA per output, and BIAS_OK (core running and v_B above about 1.8 V) on VDD |
+| settle_timer | cells/settle_timer.sp | 128 us (settle pause, hold-off) or 64 us (arming wait) from the reference current into a MIM capacitor |
 | strobe_vernier | cells/strobe_vernier.sp | sensor strobe at 0, 1/3 and 2/3 of a clock |
-| clock_gate | cells/clock_gate.sp | kit NAND2 and inverter at the CLK pin |
+| clock_gate | cells/clock_gate.sp | kit NOR latch that admits a wake only while CLK is low, NAND2 and inverter at the CLK pin |
+| power_stage | cells/power_stage.sp | switches, drivers, shifters, selector, dampers and wire loads, one level above the leaf cells |
 | varlift | cells/varlift.sp | top cell: SWT, SWB, PZ, VB, VDD, VSS, CLK, CLK_REQ, RST_N, PRECHARGE[2:0], TE_CODE[5:0], READY |
 | varlift_ctrl | rtl/varlift_ctrl.sv | sequencer, calibration, clock request |
+
+### Operation
+
+The controller runs each transition from a peak of the transducer voltage, as the
+table below lists for the end of a positive half cycle; a negative one mirrors it.
+The clock runs only while a phase needs it, and the long waits are timed by the
+settle timer with the clock stopped.
+
+| Phase | Switches on | Ends |
+|---|---|---|
+| auto-zero | GB | 17 clocks, sensor input B (input A in a trial) |
+| short | GB, GT | t_E x (7 - k)/8 (k = PRECHARGE); t_E(trial) plus one clock in a trial |
+| battery | GB, BT | input B reads the current reversed, or t_E plus 8 clocks |
+| settle | GB | settle timer, 128 us |
+| flip auto-zero | GB | 17 clocks, sensor input A |
+| flip | GB, GT | 2 t_E less three clocks, or the second clock if input A reads v_PZ reversed |
+| hold-off, arming | GT | settle timer, 128 us with the detector blanked, then 64 us |
+
+Until READY each transition is a calibration trial. The sign of v_PZ at t_E(trial)
+sets one bit of the code, MSB first, and the trial ends after its settle pause with a
+drain-back: an auto-zero, a short of t_E(trial) and a mirrored battery phase (GT and
+BB, ended by the sensor or after t_E/2), after which GT stays on. There is no flip
+before READY. RST_N low or BIAS_OK low puts both ground switches on and every other
+switch off, clears READY and restarts the search, and the first peak after a release
+is not used.
 
 ## 2. Results
 
