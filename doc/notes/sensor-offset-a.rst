@@ -33,5 +33,5 @@ Fix
 k is 0.11 (18 um coupling capacitors), and the input-B select switches are
 twice as wide (XBP 24 um, XBN, XXB and XXT 8 um), which halves their
 resistance against that coupling. The same 20 seeds gave -3.41 to 4.04 mV at
-3 sigma for input A and 0.14 to 1.94 mA for the input-B trip. Decision time
-and input-A lag moved from 2.62 to 3.24 ns and from 13.2 to 13.2 ns.
+3 sigma for input A and 0.14 to 1.94 mA for the input-B trip. The decision
+time rose from 2.62 to 3.24 ns and the input-A lag stayed at 13.2 ns.
