@@ -149,9 +149,10 @@ fixes are part of the block design and the controller.
      - Medium
      - The ripple bench applies the ripple in windows around every decision
        and over the armed stretch before every peak.
-     - Locked rows ripple_code and ripple_trigger. The sensor bench sweep of
-       the ripple phase over the decision window is not built yet
-       (signoff/pending, sensor-ripple).
+     - Project rows sensor_ripple and sensor_ripple_late (sensor ripple
+       bench, an edge at 16 offsets from -60 to +30 ns about the strobe, both
+       polarities, every corner) and the locked rows ripple_code and
+       ripple_trigger.
    * - DR-16
      - A 40 mV input-A offset stores 87 ns of t_E error, which a 2 V flip
        turns into 87 mV.
