@@ -135,4 +135,7 @@ CLREQ CLK_REQ 0 20f
 * Separate thresholds, because a bridge whose two levels are equal toggles
 * inside Newton iterations and costs a rejected step at every clock edge.
 .model ctrl_in  adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* Edges of 1 ns, as the kit inverters behind them would shape anyway. Two
+* calibrate runs that stopped with 'timestep too small' with 100 ps edges ran
+* through the same instants with 1 ns edges.
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -34,9 +34,27 @@ That is not proven.
 Fix
 ---
 
-Not made yet. A trial cell with 1 um reset devices on both latch stages and
-an equalising PMOS between the outputs during reset passed the stopping
-instant of the calibrate case with the battery-phase end unchanged (2.158 mA
-against 2.157 mA in the tight run), but it has not been through the sensor
-bench or a whole run, so the cell is unchanged. The rows that such a stop
-leaves without a figure are in the pending list with this cause.
+The latch now has 1 um reset devices on both stages and an equalising PMOS
+between its outputs during reset. That cell passed the stopping instant of
+the calibrate case with the battery-phase end unchanged (2.158 mA against
+2.157 mA in the tight run) and passed the sensor bench with 20 seeds, but it
+did not remove the stops. With it, the startup bench at tt_27C stopped at
+4.02 ms in a drain-back battery phase. A run of that deck with the sensor and
+vernier nodes saved from 4.017 ms stopped at the same instant, as the
+vernier's RAMP fell through its buffer's threshold at the end of a strobe,
+with the latch decided and held. The same deck with gear integration stopped
+at 3.52 ms. A calibrate run at tt_27C stopped at 0.646 ms, with no strobe,
+about 2 us before the settle timer's trip, and a copy of the deck that ended
+at 0.6463 ms passed that instant. So the stops follow the exact step
+sequence rather than one circuit event.
+
+The CI run at the same commit stopped 14 of 19 whole-circuit runs this way.
+Two of those stops were rerun with the controller's output bridges at 1 ns
+edges instead of 100 ps (calibrate at tt_27C and 330 uH, stopped at
+0.646 ms, and at ss_0C and 264 uH, stopped at 1.526 ms), and both ran through
+the same instant, while the unchanged copy with the same stop request
+stopped at 0.646213 ms again. Every stop came within a few nanoseconds of a
+clock edge, where the controller's outputs move, so the bridges now have
+1 ns edges. Whether that removes every stop is for the next whole run to
+show. The rows that such a stop leaves without a figure are in the pending
+list with this cause.
