@@ -48,13 +48,14 @@ about 2 us before the settle timer's trip, and a copy of the deck that ended
 at 0.6463 ms passed that instant. So the stops follow the exact step
 sequence rather than one circuit event.
 
-The CI run at the same commit stopped 14 of 19 whole-circuit runs this way.
+A CI run at the same commit, stopped by hand after an hour, had stopped 12
+of the 18 whole-circuit runs that had ended this way.
 Two of those stops were rerun with the controller's output bridges at 1 ns
 edges instead of 100 ps (calibrate at tt_27C and 330 uH, stopped at
 0.646 ms, and at ss_0C and 264 uH, stopped at 1.526 ms), and both ran through
 the same instant, while the unchanged copy with the same stop request
-stopped at 0.646213 ms again. Every stop came within a few nanoseconds of a
-clock edge, where the controller's outputs move, so the bridges now have
-1 ns edges. Whether that removes every stop is for the next whole run to
+stopped at 0.646213 ms again. The stops that were examined came within a few
+nanoseconds of a clock edge or a wake, where the controller's outputs move,
+so the bridges now have 1 ns edges. Whether that removes every stop is for the next whole run to
 show. The rows that such a stop leaves without a figure are in the pending
 list with this cause.
