@@ -58,6 +58,9 @@ Three changes to the benches and one to the co-simulation wrapper are in use:
   calibrate bench at trtol 7 the damping cut the CPU time from 90 s to 57 s.
 * The wrapper keeps each controller input's last known level while a bridge
   reports unknown (note 'Controller counting two steps per clock').
+* The controller's output bridges have 1 ns edges instead of 100 ps. Runs
+  with the faster edges stopped with 'timestep too small' near controller
+  events (note 'Whole-circuit runs stopping in a battery phase').
 
 The benches also start with the transducer discharged (``.ic``), and the
 controller times its arming wait and the settle pause with the settle timer,

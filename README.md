@@ -78,77 +78,80 @@ is not used.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of this repository at
-commit c641adb, with an empty HOME (`signoff run signoff/varlift.toml`: the whole
+commit 9077629, with an empty HOME (`signoff run signoff/varlift.toml`: the whole
 configuration, three corners, schematic netlists with estimated wire loads; no layout
-is extracted yet). The sign-off part took 4923 s of wall time on 8 cores. That run
-ended in SIGNOFF FAIL only because signoff/pending did not yet list the rows it found
-unmet; the list now holds each of them with its measured value and cause, and a later
-commit changed nothing that is simulated. Nothing is signed off.
+is extracted yet). The sign-off part took 5590 s of wall time on 8 cores. That run
+ended in SIGNOFF FAIL because the four peak rows were not yet in signoff/pending; the
+list now holds them with their cause, and no later commit changes anything that is
+simulated. Nothing is signed off.
 
-Net power into v_B, the main figure, is 2.39 uW at tt_27C from the whole circuit on
+Net power into v_B, the main figure, is 2.21 uW at tt_27C from the whole circuit on
 transistors (harvest, 1.0 V pk-pk, 120 Hz, v_B = 2.5 V, pre-charge code 4), against
-the 2.0 uW limit. The controller's share in it is an OpenSTA estimate (0.12 uW).
+the 2.0 uW limit. The controller's share in it is an OpenSTA estimate (0.13 uW).
+Most other whole-circuit runs stopped with 'timestep too small' before their end
+(note 'Whole-circuit runs stopping in a battery phase'), which is marked "stopped".
 
 | Row | Limit | tt_27C | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| function_tt, harvest.net_power_uw | >= 2.0 uW | 2.39 | | | met |
-| net_power | >= 2.0 uW | 2.39 | stopped at 29.2 ms | 1.90 | open |
-| net_power_low (stretch), 0.5 V pk-pk | >= 0.5 uW | 0.14 | | | open |
+| function_tt, harvest.net_power_uw | >= 2.0 uW | 2.21 | | | met |
+| net_power | >= 2.0 uW | 2.21 | stopped at 45.9 ms | 1.72 | open |
+| net_power_low (stretch), 0.5 V pk-pk | >= 0.5 uW | 0.02 | | | open |
 | vpz_bound, harvest.vpz_peak_v | <= 3.3 V | 1.81 | stopped | 1.83 | open |
 | dead_time, harvest.dead_time_ns | >= 0 ns | 2.45 | stopped | 2.28 | open |
-| residual, 264 / 330 / 396 uH | <= 0.12 V | 0.0025 / 0.0014 / 0.0074 | READY never rose | 0.0094 / 0.026 / 0.062 | open |
-| ripple_code | <= 1 LSB | 7 | READY never rose | 1 | open |
-| ripple_trigger | 0 | 0 | READY never rose | 0 | open |
+| residual, 264 / 330 / 396 uH | <= 0.12 V | stopped / 0.006 / stopped | 0.001 / stopped / stopped | all stopped | open |
+| ripple_code | <= 1 LSB | stopped | stopped | 1 | open |
+| ripple_trigger | 0 | stopped | stopped | 1 | open |
 | vmax_droop | <= 100 mV | 76.2 | 87.3 | 77.1 | met |
-| ready, startup.ready_half_cycles | <= 10 | stopped at 3.52 ms | no first step | 8.25 | open |
-| reference_start | <= 500 us | 0 to 4.6 | 0 to 2.1 | 0 to 6.6 | met |
-| quiescent | <= 1.0 uW | 0.20 | | | met |
+| ready, startup.ready_half_cycles | <= 10 | 10.3 | stopped | stopped | open |
+| reference_start | <= 500 us | 0 to 5.1 | 0 to 2.3 | 0 to 7.2 | met |
+| quiescent | <= 1.0 uW | 0.238 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | residual_offset, model_agreement, flow_* | see the limits file | | | | not built |
 
-"Stopped" means that ngspice gave up with 'timestep too small' during a drain-sensor
-strobe in a battery phase (doc/notes, 'Whole-circuit runs stopping in a battery
-phase'). At ss_0C the 1 kHz calibration drive leaves the controller no time to re-arm
-between peaks, so calibrate, ripple and startup miss every other half cycle ('Half
-cycles missed at 1 kHz and ss_0C'). The project's own rows from the design review and
-the block benches gave these figures in the same run.
+The project's own rows from the design review and the block benches gave these
+figures in the same run.
 
 | Row | Limit | tt_27C | ss_0C | ff_70C |
 |---|---|---|---|---|
-| sensor_trip, 20 seeds, mean +/- 3 sigma | 0 to 2 mA | 0.020 to 1.981 | | |
-| sensor_decision | <= 20 ns | 2.54 | 3.90 | 2.27 |
-| sensor_lag_a | <= 20 ns | 13.3 | 17.6 | 9.0 |
+| sensor_trip, 20 seeds, mean +/- 3 sigma | 0 to 2 mA | 0.14 to 1.94 | | |
+| sensor_offset_a, 20 seeds, mean +/- 3 sigma | -5 to 5 mV | -3.41 to 4.04 | | |
+| sensor_decision | <= 20 ns | 3.24 | 4.45 | 2.33 |
+| sensor_lag_a | <= 20 ns | 13.2 | 17.6 | 8.0 |
+| sensor_ripple | <= 1 LSB | 0.055 | 0.054 | 0.054 |
+| sensor_ripple_late | 0 | 0 | 5 | 0 |
 | swnode_peak (harvest) | <= 3.3 V | 2.55 | stopped | 2.54 |
-| swnode_peak_cal (calibrate) | <= 3.3 V | 2.55 | READY never rose | 3.04 |
-| battery_end_min | >= 0 mA | 1.89 | stopped | 2.09 |
-| battery_end_max | <= 2 mA | 2.46 | stopped | 2.87 |
-| flip_end | >= 0 mA | 0.35 | stopped | 0.48 |
-| peak_trip, 120 Hz | <= 208 us | 83.5 | 88.3 | 154.0 |
-| peak_trip_1k | <= 25 us | 20.8 | 23.7 | 17.7 |
-| peak_current | <= 60 nA | 41.2 | 34.3 | 51.8 |
-| peak_false | 0 | 0 | 0 | 0 |
+| swnode_peak_cal (calibrate) | <= 3.3 V | 2.55 (330 uH) | 2.44 (264 uH) | stopped |
+| flip_start (calibrate) | >= 1.5 V | 1.40 (330 uH) | 0.85 (264 uH) | stopped |
+| code_error (startup) | -3 to 3 LSB | -1.93 | stopped | stopped |
+| battery_end_min | >= 0 mA | 1.89 | stopped | 2.00 |
+| battery_end_max | <= 2 mA | 4.94 | stopped | 5.71 |
+| flip_end | >= 0 mA | -0.005 | stopped | -0.007 |
+| reset_node_peak / reset_vpz_peak | <= 3.3 V | 3.25 / 3.00 | 3.06 / 3.00 | 3.65 / 3.00 |
+| peak_trip, 120 Hz | <= 208 us | stopped | 88.3 | 128.0 |
+| peak_trip_1k | <= 25 us | stopped | 23.7 | 17.7 |
+| peak_current | <= 60 nA | stopped | 34.3 | 51.8 |
+| peak_false | 0 | stopped | 1 | 2 |
 | vernier_tap2 | <= 62.5 ns | 44.6 | 55.5 | 35.9 |
 | vernier_gap / width / low | > 0 / >= 15 / >= 10 ns | 20.7 / 20.8 / 22.8 | 11.1 / 22.4 / 16.4 | 16.6 / 20.7 / 26.8 |
+| settle_pause / arming_wait | 89.6 to 166.4 / 40 to 90 us | 127.9 / 64.1 | 160.7 / 81.3 | 90.3 / 47.8 |
+| bias_ok_vb / bias_ok_fall, 10 ms ramp | 1.6 to 1.95 / 1.4 to 1.9 V | 1.76 / 1.62 | 1.88 / 1.73 | 1.63 / 1.48 |
+| reference_supply | <= 40 nA | 35.8 | | |
+| wake_gclk_min | >= 25 ns | 31.2 | 31.2 | 31.2 |
+| wake_pulses / wake_idle | 0 / <= 0.2 fC | 0 / 0.018 | 0 / 0.005 | 0 / 0.081 |
 
-The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 16, 33 and
-50 against 18.52, 35.93 and 51.67 at tt_27C for 264, 330 and 396 uH. Input A senses
-the inductor voltage, whose zero in the lossy loop comes about three codes early
-('Held t_E code against the lossless quarter period').
+The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 34 against
+35.93 at tt_27C and 330 uH, and 16 against 18.52 at ss_0C and 264 uH. Battery phases
+of the drain-back end later than those of the extracts (4.1 to 4.9 mA reversed against
+1.9 to 2.5 mA in the harvest run at tt_27C), flip_end counts the release from reset
+as a flip end, and the calibrate flips at 1 kHz build up slowly; signoff/pending
+gives each with its cause.
 
 The planted fault (a v_B tie drawn a tenth of its width) turns vmax_droop from met to
-missed, as the faults check requires. Block benches that no row uses were last run
-with `signoff sim` at the three corners on the schematic, and the cells have not
-changed since.
+missed, as the faults check requires.
 
-| Bench | Figure | tt_27C | ss_0C | ff_70C |
-|---|---|---|---|---|
-| switch | ron_n_ohm / ron_p_ohm | 0.40 / 0.76 | 0.44 / 0.91 | 0.37 / 0.65 |
-| driver | dead_time_ns (least of both directions) | 2.10 | 2.40 | 1.97 |
-| driver | edge_ns | 1.17 | 1.47 | 1.04 |
-| settle | settle_us, with the reference as bias | 128 | 161 | 96 |
-
-The figure below shows one transition of that harvest run at tt_27C (schematic, from
-the CI run), made by `scripts/plot_transition.py`: the extract on the left and the
+The figure below shows one transition of the harvest run at tt_27C (schematic, from
+an earlier CI run at commit c641adb, before the sequence changes), made by
+`scripts/plot_transition.py`: the extract on the left and the
 flip on the right, with the settle pause cut out.
 
 ![One harvest transition at tt_27C](doc/transition_tt.png)
@@ -161,14 +164,12 @@ thread each, with eight runs at a time on the 8 cores. The analysis is in the no
 
 | Bench | Runs | CPU time per run | Budget |
 |---|---|---|---|
-| harvest | 4 | 1177 s (stopped) to 2097 s | 15 min |
-| calibrate | 9 | 576 to 1498 s | 12 min |
-| ripple | 3 | 2405 to 3002 s | 25 min |
-| startup | 3 | 612 (no first step) to 885 s | 12 min |
-| quiescent | 1 | 38 s | 2 min |
-| sensor | 3 corners and 20 seeds | about 150 s of wall time each | 2 min |
-| peak | 3 | about 420 s of wall time each | 2 min |
-| selector, reference, vernier | 3 to 9 | 1 to 107 s of wall time each | 2 min |
+| harvest | 4 | 2019 to 2523 s (ss_0C stopped at 1746 s) | 15 min |
+| calibrate | 9 | 1744 and 1817 s for the two that ran to the end | 12 min |
+| ripple | 3 | 2785 (stopped) to 3482 s | 25 min |
+| startup | 3 | 380 (stopped) to 1159 s | 12 min |
+| sensor, 20 seeds and 3 corners | 23 | 129 to 184 s of wall time each | 2 min |
+| sensor_ripple, wake | 3 each | 224 to 250 and 94 to 110 s of wall time | 2 min |
 
 ## 3. Use
 
