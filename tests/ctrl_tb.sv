@@ -190,29 +190,22 @@ module ctrl_tb;
     always begin
         wait (blank === 1'b0);
         begin : peak_run
-            case (peak_mode)
-                0: begin
-                    #(peak_delay);
-                    peak_legit = 1;
-                    peak = 1'b1;
-                end
-                1: begin
-                    #(20.0);
-                    peak_legit = 0;
-                    peak = 1'b1;
-                    #(250000.0);
-                    peak = 1'b0;
-                    #(peak_delay);
-                    peak_legit = 1;
-                    peak = 1'b1;
-                end
-                2: begin
-                    #(20.0);
-                    peak_legit = 0;
-                    peak = 1'b1;
-                end
-                default: ;
-            endcase
+            // Modes 1 and 2 start high at the unblank, and mode 1 then falls
+            // before its true peak.
+            if (peak_mode == 1 || peak_mode == 2) begin
+                #(20.0);
+                peak_legit = 0;
+                peak = 1'b1;
+            end
+            if (peak_mode == 1) begin
+                #(250000.0);
+                peak = 1'b0;
+            end
+            if (peak_mode == 0 || peak_mode == 1) begin
+                #(peak_delay);
+                peak_legit = 1;
+                peak = 1'b1;
+            end
             wait (blank !== 1'b0);
         end
         wait (blank !== 1'b0);
