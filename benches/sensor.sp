@@ -23,7 +23,7 @@
 * input A: the short runs at the trial slope through zero, then the current
 * eases off and v_PZ comes back through zero at 20 mV/us for the static trip
 .param tramp   = 150n
-.param tslow   = 2u
+.param tslow   = {2u*max(1, v0)}
 .param ia_slow = {-20e3*cpz}
 
 * input B: the battery phase from 6.5 mA forward at 8.5 mA/us, then back to
@@ -171,9 +171,12 @@ BON1   on1      0        v = -ron*v(il1)
 BPZ1   vpz1     0        v = resr*v(il1) - v(vc1)
 BOT1   ot1      0        v = v(az1)*(v(on1) - v(vpz1)) + v(sh1)*ron*v(il1) + v(bt1)*v(vb_s)
 
-BSWT   swt_s    0        v = time < tmid ? v(ot0) : v(on1)
-BSWB   swb_s    0        v = time < tmid ? v(on0) : v(ot1)
-BPZ    pz_s     0        v = time < tmid ? v(on0) + v(vpz0) : v(ot1) + v(vpz1)
+* The nodes pass from side 0 to side 1 over 1 us in the gap: SWB rises to
+* v0 and PZ leaves the residual of side 0, which stalled runs as steps.
+VW0    w0       0        pwl(0 1 {tmid-0.5u} 1 {tmid+0.5u} 0)
+BSWT   swt_s    0        v = v(w0)*v(ot0) + (1 - v(w0))*v(on1)
+BSWB   swb_s    0        v = v(w0)*v(on0) + (1 - v(w0))*v(ot1)
+BPZ    pz_s     0        v = v(w0)*(v(on0) + v(vpz0)) + (1 - v(w0))*(v(ot1) + v(vpz1))
 RSWT   swt_s    swt      1
 RSWB   swb_s    swb      1
 RPZ    pz_s     pz       10

@@ -376,6 +376,7 @@ def calibrate_figures(raw, levels=None):
         "flips_after_ready": len(values),
         "swnode_peak_v": float(max(swt.max(), swb.max())),
         "vpz_cal_peak_v": float(np.abs(vpz[time < t_ready]).max()),
+        "vpz_peak_v": float(np.abs(vpz).max()),
     })
     if flip.size:
         figures["iflip_end_min_ma"] = float(flip.min())
