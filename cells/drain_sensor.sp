@@ -50,9 +50,17 @@ XCAP   PZ     GP     cap_cmim w=18u   l=18u                         $ 0.49 pF, o
 XCBP   GP     VSS    cap_cmim w=51.5u l=51.5u                       $ 4.0 pF
 XCAN   SWT    GN     cap_cmim w=18u   l=18u
 XCBN   GN     VSS    cap_cmim w=51.5u l=51.5u
-XCMN   GN     VSS    cap_cmim w=2.8u  l=2.8u                        $ 12 fF, matches the wider XBP junction on GP
-XRP    GP     AZ     VSS    VSS sg13_hv_nmos w=0.5u l=1u            $ long, GP sits below ground in input A
-XRN    GN     AZ     VSS    VSS sg13_hv_nmos w=0.5u l=1u
+XDN    GN     VSS    VSS    VSS sg13_hv_nmos w=16u  l=0.45u         $ dummy, with XBN matches XBP's junction and leakage
+XRP    GP     AZH    VZ     VSS sg13_hv_nmos w=0.5u l=1u            $ gate at v_B, on at VZ near VDD/2
+XRN    GN     AZH    VZ     VSS sg13_hv_nmos w=0.5u l=1u
+
+* Zero level. Input A stores its zero at VZ, near half of VDD, so a swing of
+* 3.3 V (0.36 V at the attenuator) leaves GP and GN above ground, where no
+* NMOS on them conducts. Input B stores its zero at ground, where it reads.
+XISA   SELB   SELA   VDD    VSS sg13g2_inv_1
+XZF    SELA   SELA   VZ     VSS sg13_hv_nmos w=4u   l=1u            $ pull-up from SELA, charges GP and GN (9 pF) in the auto-zero
+XZK    VZ     VZ     VSS    VSS sg13_hv_nmos w=1u   l=4u            $ with XZF sets VZ, 0.3 uA at most
+XZD    VZ     SELB   VSS    VSS sg13_hv_nmos w=1u   l=0.45u         $ ground while input B is selected
 
 * input B, on from the battery phase and while disabled
 * The BSEL switch on GN ties it to REFB, which sets the late bias.
@@ -60,6 +68,7 @@ XXB    SWB    SWT    MID    VSS sg13_hv_nmos w=8u   l=0.45u         $ gate at v_
 XXT    SWT    SWB    MID    VSS sg13_hv_nmos w=8u   l=0.45u
 XBP    MID    BSEL   GP     VSS sg13_hv_nmos w=24u  l=0.45u         $ PZ couples to GP through C_a in input B
 XBN    REFB   BSEL   GN     VSS sg13_hv_nmos w=8u   l=0.45u
+XMC    MID    SELA   VSS    VSS sg13_hv_nmos w=1u   l=0.45u         $ holds MID at ground under XBP in input A
 
 *==============================================================================
 * Preamplifier on v_B

@@ -89,9 +89,9 @@ fixes are part of the block design and the controller.
      - First a fixed flip closed every trial. That flip started from a
        reversed v_PZ (DR-12), so each trial now ends with a drain-back
        extract of the opposite polarity, which empties the transducer.
-     - A recorded calibrate run at 3.0 V pk-pk, planned and not built yet
-       (signoff/pending, calibrate-3v). The controller testbench checks
-       every drain-back.
+     - The recorded calibrate run at 3.0 V pk-pk (make calibrate-3v, ff_70C);
+       its trials still exceed 3.3 V (signoff/pending, calibrate-3v). The
+       controller testbench checks every drain-back.
    * - DR-9
      - Code 7 at 1.0 V pk-pk. The battery phase starts at zero current and the
        sensor never sees reversal, so GB and BT stay on.
@@ -123,8 +123,8 @@ fixes are part of the block design and the controller.
      - No flip before READY. A trial ends with the settle pause, GB still on,
        and a drain-back extract of the opposite polarity at t_E(trial).
      - Row swnode_peak_cal (calibrate). The controller testbench checks the
-       switch states of every drain-back. The recorded run at 3.0 V pk-pk is
-       pending (calibrate-3v).
+       switch states of every drain-back. The recorded run at 3.0 V pk-pk
+       (make calibrate-3v) is open in signoff/pending (calibrate-3v).
    * - DR-13
      - v_B ramping with RST_N released. The search starts on a partial supply
        and holds a code 20 LSB short.
@@ -211,3 +211,9 @@ fixes are part of the block design and the controller.
        corner) and resets in every phase in the controller testbench. A reset
        inside a battery phase at v_B = 3.0 V lifts the node to v_B plus a
        junction drop (note 'Reset inside a battery phase').
+   * - DR-23
+     - A trial from -3.0 V takes GP 0.33 V below ground; its NMOS conduct at
+       ff_70C and the search holds code 5 against 36.
+     - High
+     - Input A zeroes at VZ, near VDD/2, with MID grounded.
+     - Row sensor_offset_a_3v, every corner; make calibrate-3v.

@@ -41,7 +41,7 @@ end of a trial transfer.
 | selector | cells/selector.sp | v_MAX = max(SWT, SWB, v_B), v_B tie PFET, 50 pF reservoir |
 | level_shifter | cells/level_shifter.sp | latch shifter from VDD to v_B or v_MAX |
 | peak_detector | cells/peak_detector.sp | MIM differentiator into a comparator whose offset is stored while blanked |
-| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A (MIM attenuator, k = 0.11) and B, bias from the reference |
+| drain_sensor | cells/drain_sensor.sp | auto-zeroed PMOS preamplifier and StrongARM latch, inputs A (MIM attenuator, k = 0.11, zero stored near VDD/2) and B (zero at ground), bias from the reference |
 | reference | cells/reference.sp | beta multiplier with start-up, about 12 nA per output, and BIAS_OK (core running and v_B above about 1.8 V) on VDD |
 | settle_timer | cells/settle_timer.sp | 128 us (settle pause, hold-off) or 64 us (arming wait) from the reference current into a MIM capacitor |
 | strobe_vernier | cells/strobe_vernier.sp | sensor strobe at 0, 1/3 and 2/3 of a clock |
@@ -113,8 +113,9 @@ figures in the same run.
 
 | Row | Limit | tt_27C | ss_0C | ff_70C |
 |---|---|---|---|---|
-| sensor_trip, 20 seeds, mean +/- 3 sigma | 0 to 2 mA | 0.14 to 1.94 | | |
-| sensor_offset_a, 20 seeds, mean +/- 3 sigma | -5 to 5 mV | -3.41 to 4.04 | | |
+| sensor_trip, 20 seeds, mean +/- 3 sigma (*) | 0 to 2 mA | -0.36 to 2.31 | | |
+| sensor_offset_a, 20 seeds, mean +/- 3 sigma (*) | -5 to 5 mV | -4.05 to 3.68 | | |
+| sensor_offset_a_3v, trials from +/-3.0 V (*) | -5 to 5 mV | 0.29 | -0.28 | 0.29 |
 | sensor_decision | <= 20 ns | 3.24 | 4.45 | 2.33 |
 | sensor_lag_a | <= 20 ns | 13.2 | 17.6 | 8.0 |
 | sensor_ripple | <= 1 LSB | 0.055 | 0.054 | 0.054 |
@@ -138,6 +139,17 @@ figures in the same run.
 | reference_supply | <= 40 nA | 35.8 | | |
 | wake_gclk_min | >= 25 ns | 31.2 | 31.2 | 31.2 |
 | wake_pulses / wake_idle | 0 / <= 0.2 fC | 0 / 0.018 | 0 / 0.005 | 0 / 0.081 |
+
+(*) From `signoff sim signoff/varlift.toml sensor` after input A moved its zero to VZ
+(schematic; 20 seeds at tt_27C, nominal devices at the other corners), not from the CI
+run. Before that change the same rows gave 0.14 to 1.94 mA and -3.41 to 4.04 mV, and
+sensor_offset_a_3v gave +28.5 mV at tt_27C and no trip at ff_70C. sensor_trip now
+misses; signoff/pending gives the cause.
+
+Power-up at 3.0 V pk-pk, ff_70C, code 4 (`make calibrate-3v`, schematic): before the
+input-A repair the 330 uH run held code 5 against 35.93. After it the 396 uH run held 50
+against 51.67; the 264 and 330 uH runs stopped before READY. During calibration v_PZ
+reached 3.36 V and a switch node 3.46 to 3.62 V.
 
 The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 34 against
 35.93 at tt_27C and 330 uH, and 16 against 18.52 at ss_0C and 264 uH. Battery phases
@@ -182,6 +194,11 @@ runs 1.0 and 0.5 V pk-pk side by side, takes about 35 minutes and prints
 net_power_uw for each:
 
     make harvest
+
+Run the power-up at 3.0 V pk-pk at ff_70C for 264, 330 and 396 uH, outside CI (about
+30 minutes of CPU a run; figures in section 2):
+
+    make calibrate-3v
 
 Run every test, the sign-off of each configuration in signoff/ and print the open items:
 
