@@ -85,7 +85,15 @@ ended in SIGNOFF FAIL because the four peak rows were not yet in signoff/pending
 list now holds them with their cause, and no later commit changes anything that is
 simulated. Nothing is signed off.
 
-Net power into v_B, the main figure, is 2.21 uW at tt_27C from the whole circuit on
+A later run of `.ci/run` on a clean clone at commit 670bf1f (input A's zero moved to VZ)
+reproduced none of the typical-corner harvest: that run stopped with 'timestep too
+small' at 29.2 ms, inside the window, so function_tt has no figure now and is open.
+The same run gave 1.83 uW at ff_70C, residuals of 0.070 and 0.008 V at ff_70C (264
+and 396 uH) on flips from 1.86 and 1.95 V, and a ripple code shift of 6 at ss_0C;
+signoff/pending holds every figure of that run. The tables below are from 9077629
+unless marked.
+
+Net power into v_B, the main figure, was 2.21 uW at tt_27C from the whole circuit on
 transistors (harvest, 1.0 V pk-pk, 120 Hz, v_B = 2.5 V, pre-charge code 4), against
 the 2.0 uW limit. The controller's share in it is an OpenSTA estimate (0.13 uW).
 Most other whole-circuit runs stopped with 'timestep too small' before their end
@@ -93,7 +101,7 @@ Most other whole-circuit runs stopped with 'timestep too small' before their end
 
 | Row | Limit | tt_27C | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| function_tt, harvest.net_power_uw | >= 2.0 uW | 2.21 | | | met |
+| function_tt, harvest.net_power_uw | >= 2.0 uW | 2.21 (stopped at 670bf1f) | | | open |
 | net_power | >= 2.0 uW | 2.21 | stopped at 45.9 ms | 1.72 | open |
 | net_power_low (stretch), 0.5 V pk-pk | >= 0.5 uW | 0.02 | | | open |
 | vpz_bound, harvest.vpz_peak_v | <= 3.3 V | 1.81 | stopped | 1.83 | open |
