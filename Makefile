@@ -44,8 +44,8 @@ harvest: all
 	$(SIGNOFF) sim signoff/varlift.toml harvest --corner $(CORNER)
 
 # Power-up at 3.0 V pk-pk, the top of the amplitude range, over the range of
-# L_X: about 30 min of CPU a run, too long for CI, so it is run here and its
-# figures recorded in README.
+# L_X: up to about 30 min of CPU a run, too long for CI, so it is run outside
+# CI and its figures are recorded in README.
 calibrate-3v: all
 	$(SIGNOFF) sim signoff/varlift.toml calibrate --corner ff_70C --samples 0 \
 	    --at dvoc=3.0 --at lx=264u,330u,396u --at code=4 --out build/calibrate-3v

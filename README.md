@@ -148,15 +148,14 @@ figures in the same run.
 | wake_gclk_min | >= 25 ns | 31.2 | 31.2 | 31.2 |
 | wake_pulses / wake_idle | 0 / <= 0.2 fC | 0 / 0.018 | 0 / 0.005 | 0 / 0.081 |
 
-(*) From `signoff sim signoff/varlift.toml sensor` after input A moved its zero to VZ
-(schematic; 20 seeds at tt_27C, nominal devices at the other corners), not from the CI
-run. Before that change the same rows gave 0.14 to 1.94 mA and -3.41 to 4.04 mV, and
-sensor_offset_a_3v gave +28.5 mV at tt_27C and no trip at ff_70C. sensor_trip now
+(*) From the CI run at 6fcbec1 (schematic; 20 seeds at tt_27C, nominal devices at the
+other corners), after input A moved its zero to VZ. Before that change the same rows gave 0.14 to 1.94 mA and -3.41 to 4.04 mV (CI at
+9077629), and sensor_offset_a_3v gave (`signoff sim` at d457cd1) +28.5 mV at tt_27C and no trip at ff_70C. sensor_trip now
 misses; signoff/pending gives the cause.
 
 Power-up at 3.0 V pk-pk, ff_70C, code 4 (`make calibrate-3v`, schematic): before the
-input-A repair the 330 uH run held code 5 against 35.93. After it the 396 uH run held 50
-against 51.67; the 264 and 330 uH runs stopped before READY. During calibration v_PZ
+input-A repair (d457cd1) the 330 uH run held code 5 against 35.93. After it (670bf1f)
+the 396 uH run held 50 against 51.67; the 264 and 330 uH runs stopped before READY. During calibration v_PZ
 reached 3.36 V and a switch node 3.46 to 3.62 V.
 
 The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 34 against
@@ -178,18 +177,20 @@ flip on the right, with the settle pause cut out.
 
 ### Run times
 
-Every whole-circuit run is over its budget. The CI run gave these CPU times for one
-thread each, with eight runs at a time on the 8 cores. The analysis is in the note
+Every whole-circuit run that ends is over its budget. The run of `.ci/run` at 6fcbec1
+on this build machine gave these CPU times for one thread each, with eight runs at a
+time on the 8 cores; the sign-off took 2339 s of wall time, shortened by the runs that
+stopped. The analysis is in the note
 'Whole-circuit run time' and the attempts in 'Whole-circuit run time, attempts'.
 
 | Bench | Runs | CPU time per run | Budget |
 |---|---|---|---|
-| harvest | 4 | 2019 to 2523 s (ss_0C stopped at 1746 s) | 15 min |
-| calibrate | 9 | 1744 and 1817 s for the two that ran to the end | 12 min |
-| ripple | 3 | 2785 (stopped) to 3482 s | 25 min |
-| startup | 3 | 380 (stopped) to 1159 s | 12 min |
-| sensor, 20 seeds and 3 corners | 23 | 129 to 184 s of wall time each | 2 min |
-| sensor_ripple, wake | 3 each | 224 to 250 and 94 to 110 s of wall time | 2 min |
+| harvest | 4 | 1252 s for ff_70C, which ran to the end; the others stopped at 82 to 419 s | 15 min |
+| calibrate | 9 | 921 to 993 s for the three that ran to the end | 12 min |
+| ripple | 3 | 1711 s for ss_0C, which ran to the end; 151 and 1185 s (stopped) | 25 min |
+| startup | 3 | 533 s for tt_27C; 188 and 362 s (stopped) | 12 min |
+| sensor, 20 seeds, 3 corners and v0 = 3.0 | 26 | 80 to 131 s of wall time each | 2 min |
+| sensor_ripple, wake | 3 each | 106 to 118 and 44 to 48 s of wall time | 2 min |
 
 ## 3. Use
 
