@@ -83,9 +83,25 @@ cascode on the stage-1 tail and a stage-1 well tied to its source did not
 restore the trips, and a stage-1 pair of four times the area changed the
 spread little.
 
-A 2 um switch between GP and GN during the auto-zero restored the trip of
-each of three tried seeds within one strobe step (0.125 mA) at tt_27C. In the sensor
-bench at ss_0C, however, the operating point then failed to converge, the
-bias of the first side started late and the auto-zero level shifter (AZH)
-never rose on the second side, so input A had no zero. The cause is not
-found, and the equaliser is not in the cell. Row sensor_trip stays open.
+A 2 um switch between GP and GN during the auto-zero (XEQ, gate AZH) was
+tried in a copy of the cell. In the sensor bench at ss_0C the operating point
+then failed to converge with the default 100 iterations, and the transient
+that ngspice falls back to left the transducer stand-in uncharged and BIASN
+at 0.2 V, so the first side's bias started late and AZH never rose; with
+``.option itl1=1000`` in the bench it converged without stepping. With both,
+``signoff sim`` (schematic) gave an input-B trip of 0.29 to 1.73 mA and an
+input-A offset of -4.58 to 4.63 mV at 3 sigma (20 seeds, tt_27C), -0.28 to
++0.29 mV at v0 = 3.0 at every corner and an unchanged sensor_ripple.
+
+A ``.ci/run`` of that copy on a clean clone (schematic) moved every ff_70C
+calibration low: codes 16 against 18.52 (264 uH), 33 against 35.93 (330 uH
+and the harvest) and 31 against 35.93 (start-up, -4.93 LSB, limit 3), and the
+264 uH residual rose from 0.070 to 0.419 V, on flips from 1.13 V. The
+tt_27C codes were those of the cell without XEQ (-1.93 and -1.67 LSB). The
+sensor bench at ff_70C shows no such shift, and the cause is not found, so
+XEQ is not in the cell and row sensor_trip stays open.
+
+``make calibrate-3v`` with XEQ: the 264, 330 and 396 uH runs stopped with
+'timestep too small' at 4.02, 2.01 and 1.52 ms, in a transfer and before
+READY. Up to the stops v_PZ peaked at 3.01 V and the switch nodes at 3.54,
+3.43 and 3.25 V.
