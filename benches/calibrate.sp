@@ -22,6 +22,7 @@ VFREE FREE   0 0
 + v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb) v(xdut.vmax)
 + v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL) v(VDDSRC)
 + v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
++ v(VB) v(xdut.bt_on) v(xdut.bb_on)
 
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the

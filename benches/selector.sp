@@ -6,20 +6,29 @@ selector testbench
 * ==============================================================================
 * Cases
 * ==============================================================================
-* The droop is taken from the command edge to 50 ns after it. Cases 1 and 4
-* charge a PFET gate from v_MAX and make droop_mv. Cases 2 and 3 close a
-* ground switch and are printed as ground_close_mv for reference.
+* A battery-switch release (cases 1, 5 and 6) is judged from the command edge
+* until the switch gate is within 0.1 V of v_MAX, the flip end (case 4) over
+* 50 ns, and both make droop_mv. Cases 2 and 3 close a ground switch and are
+* printed as ground_close_mv for reference.
 * 1  battery-phase end: BT opens with 1 mA flowing back out of v_B, tie closed
 * 2  extract start: GT closes on SWT floating 0.5 V above v_B, tie open
 * 3  flip start: GT closes on SWT floating at 1.0 V, tie closed
 * 4  flip end: the tie opens with both ground switches closed
+* 5  drain-back ended early: BT opens with 1.7 mA still flowing into v_B
+* 6  extract time-out: BT opens with 8 mA still flowing into v_B
+* An extract's time-out (t_E + 8 clocks) leaves at most 7.7 mA flowing into
+* v_B, at pre-charge level 6 from 3.3 V into 2.0 V with 264 uH (lossless LC),
+* and a drain-back's time-out (t_E/2) always leaves it reversed.
 .param case=1
 .param t1=20n
 .param tclk=62.5n
-.param vtx={case == 1 ? vb-0.013 : case == 2 ? vb+0.5 : case == 3 ? 1.0 : 0.3}
+.param rel={(case == 1) + (case == 5) + (case == 6)}
+.param ibat={case == 5 ? 1.7e-3 : case == 6 ? 8e-3 : -1.0e-3}
+* 12.3 ohm of loop resistance sets the current that the source drives
+.param vtx={rel ? vb+12.3*ibat : case == 2 ? vb+0.5 : case == 3 ? 1.0 : 0.3}
 .param gt0={case == 4 ? vdd : 0}
-.param gt1={case == 1 ? 0 : vdd}
-.param bt0={case == 1 ? vdd : 0}
+.param gt1={rel ? 0 : vdd}
+.param bt0={rel ? vdd : 0}
 .param tie0={case == 2 ? 0 : vdd}
 .param tie1={case == 4 ? 0 : vdd}
 .param ttie={case == 4 ? t1 : t1+tclk}
@@ -88,7 +97,9 @@ Vtx   tx  swb {vtx}
 set num_threads=1
 let worst = 0
 let ground = 0
-let cases = 4
+let clamp = 0
+let failed = 0
+let cases = 6
 let k = 1
 while k le cases
   alterparam case = $&k
@@ -98,8 +109,25 @@ while k le cases
   let top = (hi + v(vb) + abs(hi - v(vb))) / 2
   let sag = top - v(vmax)
   let below = v(vb) - v(vmax)
-  meas tran droop max sag from=20n to=70n
-  meas tran under max below from=20n to=70n
+  let gate_open = v(vmax) - v(g_bt)
+  let release = (k = 1) | (k = 5) | (k = 6)
+  let tend = 70n
+  if release
+    let tend = -1
+    meas tran tend when gate_open=0.1 fall=1 from=20n to=70n
+    if tend < 0
+      let failed = failed + 1
+      let tend = 70n
+    end
+    meas tran ilx find i(lx) at=20n
+    meas tran over max sag from=20n to=70n
+    if (k > 1) & (over > clamp)
+      let clamp = over
+    end
+    echo "case $&k: $&ilx A reversed at the release, gate within 0.1 V of v_MAX at $&tend s"
+  end
+  meas tran droop max sag from=20n to=$&tend
+  meas tran under max below from=20n to=$&tend
   if k = 2 or k = 3
     if droop > ground
       let ground = droop
@@ -114,7 +142,13 @@ while k le cases
 end
 let droop_mv = worst * 1000
 let ground_close_mv = ground * 1000
-echo "droop_mv = $&droop_mv"
-echo "ground_close_mv = $&ground_close_mv"
+let forward_clamp_mv = clamp * 1000
+if failed = 0
+  echo "droop_mv = $&droop_mv"
+  echo "ground_close_mv = $&ground_close_mv"
+  echo "forward_clamp_mv = $&forward_clamp_mv"
+else
+  echo "selector: $&failed gate edges not found"
+end
 .endc
 .end

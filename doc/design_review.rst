@@ -217,3 +217,10 @@ fixes are part of the block design and the controller.
      - High
      - Input A zeroes at VZ, near VDD/2, with MID grounded.
      - Row sensor_offset_a_3v, every corner; make calibrate-3v.
+   * - DR-24
+     - BT opening with 1.7 to 7.8 mA into v_B lifted SWT 104 to 144 mV above
+       v_MAX at ss_0C.
+     - Medium
+     - Trailing section of 200 fingers.
+     - droop_mv cases 5 and 6; rows vmax_droop_cal, vmax_droop_startup,
+       release_cal and release_startup.

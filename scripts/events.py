@@ -315,6 +315,39 @@ def code_figures(raw, t_ready):
     }
 
 
+def release_droop(raw):
+    """v_MAX below the highest of SWT, SWB and v_B, in mV, from each battery
+    switch's turn-off command until its gate is within 0.1 V of v_MAX, and the
+    least reversed inductor current at those commands, in mA."""
+    time = vector(raw, "time")
+    vmax = vector(raw, "v(xdut.vmax)")
+    swt = vector(raw, "v(swt)")
+    swb = vector(raw, "v(swb)")
+    top = np.maximum(np.maximum(swt, swb), vector(raw, "v(vb)"))
+    current = vector(raw, "i(vil)")
+    half = logic_level(raw)
+    droop = []
+    reversed_current = []
+    for command, gate, sign in (("v(xdut.bt_on)", "v(xdut.g_bt)", -1.0),
+                                ("v(xdut.bb_on)", "v(xdut.g_bb)", +1.0)):
+        gap = vmax - vector(raw, gate)
+        for start in crossings(time, vector(raw, command), half, -1):
+            first = int(np.searchsorted(time, start))
+            closed = np.nonzero(gap[first:] < 0.1)[0]
+            if not closed.size:
+                raise ValueError(f"{gate} never reached v_MAX after {start * 1e3:.4f} ms")
+            last = first + int(closed[0])
+            droop.append(float((top - vmax)[max(first - 1, 0):last + 1].max()))
+            reversed_current.append(sign * float(value_at(time, current, start)))
+    if not droop:
+        raise ValueError("no battery switch turned off")
+    return {
+        "vmax_droop_mv": max(droop) * 1e3,
+        "releases": len(droop),
+        "release_min_ma": min(reversed_current) * 1e3,
+    }
+
+
 # ==============================================================================
 # Bench figures
 # ==============================================================================
@@ -378,6 +411,7 @@ def calibrate_figures(raw, levels=None):
         "vpz_cal_peak_v": float(np.abs(vpz[time < t_ready]).max()),
         "vpz_peak_v": float(np.abs(vpz).max()),
     })
+    figures.update(release_droop(raw))
     if flip.size:
         figures["iflip_end_min_ma"] = float(flip.min())
     if battery.size:
@@ -427,7 +461,7 @@ BENCHES = {
     "harvest": lambda raw, levels: harvest_figures(raw, levels),
     "calibrate": lambda raw, levels: calibrate_figures(raw, levels),
     "ripple": lambda raw, levels: ripple_figures(raw, 1000.0, levels),
-    "startup": lambda raw, levels: code_figures(raw, ready_time(raw)),
+    "startup": lambda raw, levels: {**code_figures(raw, ready_time(raw)), **release_droop(raw)},
 }
 
 

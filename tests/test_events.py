@@ -256,6 +256,48 @@ class RawFiles(unittest.TestCase):
         self.assertEqual(events.main(["events.py", "harvest", self.folder]), 1)
 
 
+class ReleaseDroop(unittest.TestCase):
+    def run_vectors(self, bump_in_window=0.06, bump_after=0.45):
+        """BT opens at 16 us with 1.0 mA reversed; SWT rises by bump_in_window
+        while the gate charges and by bump_after once it has."""
+        coarse, vectors = positive_transition()
+        command = 16e-6 - 3e-9
+        swt = [(0, VMAX), (16e-6 + 0.5 * EDGE, VMAX),
+               (16e-6 + 0.6 * EDGE, VMAX + bump_in_window), (16e-6 + 0.7 * EDGE, VMAX),
+               (16e-6 + 5e-9, VMAX), (16e-6 + 6e-9, VMAX + bump_after),
+               (16e-6 + 7e-9, VMAX), (200e-6, VMAX)]
+        time = np.unique(np.concatenate([coarse, [p[0] for p in swt],
+                                         [command, command + 0.1e-9]]))
+        vectors = {name: np.interp(time, coarse, value) for name, value in vectors.items()}
+        vectors["time"] = time
+        vectors["v(xdut.bt_on)"] = resample([(0, VDD), (command, VDD), (command + 0.1e-9, 0),
+                                             (200e-6, 0)], time)
+        vectors["v(xdut.bb_on)"] = np.zeros(time.size)
+        vectors["v(vb)"] = np.full(time.size, VMAX)
+        vectors["v(swb)"] = np.zeros(time.size)
+        vectors["v(swt)"] = resample(swt, time)
+        vectors["v(vddsrc)"] = np.full(time.size, VDD)
+        return vectors
+
+    def test_window_ends_when_the_gate_reaches_vmax(self):
+        figures = events.release_droop(self.run_vectors())
+        self.assertAlmostEqual(figures["vmax_droop_mv"], 60.0, delta=1.0)
+        self.assertEqual(figures["releases"], 1)
+        self.assertAlmostEqual(figures["release_min_ma"], 1.0, delta=0.05)
+
+    def test_gate_that_never_charges_fails(self):
+        vectors = self.run_vectors()
+        vectors["v(xdut.g_bt)"] = np.zeros(vectors["time"].size)
+        with self.assertRaises(ValueError):
+            events.release_droop(vectors)
+
+    def test_run_without_release_fails(self):
+        vectors = self.run_vectors()
+        vectors["v(xdut.bt_on)"] = np.zeros(vectors["time"].size)
+        with self.assertRaises(ValueError):
+            events.release_droop(vectors)
+
+
 class BenchFigures(unittest.TestCase):
     def harvest_run(self):
         time, vectors = positive_transition()

@@ -39,3 +39,6 @@ The selector bench then printed droop_mv of 76, 87 and 77 mV (schematic,
 ground switch on a floating node still lifts that node 80 to 111 mV above
 v_MAX for a few nanoseconds. No PFET gate charges during that event, and the
 bench prints it apart as ground_close_mv.
+
+The split later became 800 and 200 fingers, for releases with current still
+flowing into v_B (note 'v_MAX droop at a release with forward current').

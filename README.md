@@ -109,7 +109,7 @@ Most other whole-circuit runs stopped with 'timestep too small' before their end
 | residual, 264 / 330 / 396 uH | <= 0.12 V | stopped / 0.006 / stopped | 0.001 / stopped / stopped | all stopped | open |
 | ripple_code | <= 1 LSB | stopped | stopped | 1 | open |
 | ripple_trigger | 0 | stopped | stopped | 1 | open |
-| vmax_droop | <= 100 mV | 76.2 | 87.3 | 77.1 | met |
+| vmax_droop (**) | <= 100 mV | 75.7 | 91.6 | 80.3 | met |
 | ready, startup.ready_half_cycles | <= 10 | 10.3 | stopped | stopped | open |
 | reference_start | <= 500 us | 0 to 5.1 | 0 to 2.3 | 0 to 7.2 | met |
 | quiescent | <= 1.0 uW | 0.238 | | | met |
@@ -165,8 +165,23 @@ of the drain-back end later than those of the extracts (4.1 to 4.9 mA reversed a
 as a flip end, and the calibrate flips at 1 kHz build up slowly; signoff/pending
 gives each with its cause.
 
+The vmax_droop row releases BT with 1.0 mA reversed and with 1.7 and 8 mA still
+flowing into v_B, the most that an extract's time-out can leave; the figure is taken
+until the switch gate is within 0.1 V of v_MAX, and the release with 8 mA sets it at
+every corner. After that a forward current lifts the released node 0.40 to 0.53 V
+above v_MAX, onto the PFET's drain-body junction, until the current has decayed
+(note 'v_MAX droop at a release with forward current'). The whole-circuit calibrate
+and startup benches print the droop at every battery-switch release and the least
+reversed current there (rows vmax_droop_cal, vmax_droop_startup, release_cal and
+release_startup).
+
+(**) `signoff sim signoff/varlift.toml selector` at each corner, schematic, at the commit
+that split the battery switch 800 and 200; the earlier split gave 76.2, 87.3 and 77.1 mV
+without the forward releases.
+
 The planted fault (a v_B tie drawn a tenth of its width) turns vmax_droop from met to
-missed, as the faults check requires.
+missed, as the faults check requires (288.9, 206.6 and 345.2 mV at tt_27C, ss_0C and
+ff_70C, `signoff sim` on a patched copy).
 
 The figure below shows one transition of the harvest run at tt_27C (schematic, from
 an earlier CI run at commit c641adb, before the sequence changes), made by
