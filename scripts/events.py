@@ -25,6 +25,9 @@ PAIR_WINDOW = 20e-9
 
 CLOCK = 62.5e-9
 
+# A battery-switch gate charges within tens of nanoseconds of its command.
+RELEASE_CUT = 1e-6
+
 # The drain-back leaves the transducer empty at READY, and the pre-charge
 # takes about four half cycles to build up to its working level.
 BUILD_UP_FLIPS = 4
@@ -318,7 +321,9 @@ def code_figures(raw, t_ready):
 def release_droop(raw):
     """v_MAX below the highest of SWT, SWB and v_B, in mV, from each battery
     switch's turn-off command until its gate is within 0.1 V of v_MAX, and the
-    least reversed inductor current at those commands, in mA."""
+    least reversed inductor current at those commands, in mA. A startup run
+    stops at READY, which can fall inside the last release; a release that
+    the end of the run cuts is counted apart."""
     time = vector(raw, "time")
     vmax = vector(raw, "v(xdut.vmax)")
     swt = vector(raw, "v(swt)")
@@ -328,12 +333,16 @@ def release_droop(raw):
     half = logic_level(raw)
     droop = []
     reversed_current = []
+    cut = 0
     for command, gate, sign in (("v(xdut.bt_on)", "v(xdut.g_bt)", -1.0),
                                 ("v(xdut.bb_on)", "v(xdut.g_bb)", +1.0)):
         gap = vmax - vector(raw, gate)
         for start in crossings(time, vector(raw, command), half, -1):
             first = int(np.searchsorted(time, start))
             closed = np.nonzero(gap[first:] < 0.1)[0]
+            if not closed.size and time[-1] - start < RELEASE_CUT:
+                cut += 1
+                continue
             if not closed.size:
                 raise ValueError(f"{gate} never reached v_MAX after {start * 1e3:.4f} ms")
             last = first + int(closed[0])
@@ -344,6 +353,7 @@ def release_droop(raw):
     return {
         "vmax_droop_mv": max(droop) * 1e3,
         "releases": len(droop),
+        "releases_cut": cut,
         "release_min_ma": min(reversed_current) * 1e3,
     }
 

@@ -291,6 +291,24 @@ class ReleaseDroop(unittest.TestCase):
         with self.assertRaises(ValueError):
             events.release_droop(vectors)
 
+    def test_release_cut_by_the_end_of_the_run(self):
+        vectors = self.run_vectors()
+        keep = vectors["time"] <= 16e-6 + 0.2 * EDGE
+        cut = {name: value[keep] for name, value in vectors.items()}
+        cut["v(xdut.bb_on)"] = resample([(0, 0), (10e-6, 0), (10e-6 + 0.1e-9, VDD),
+                                         (14e-6, VDD), (14e-6 + 0.1e-9, 0), (20e-6, 0)],
+                                        cut["time"])
+        cut["v(xdut.g_bb)"] = resample([(0, VMAX), (10e-6 + 2e-9, VMAX), (10e-6 + 3e-9, 0),
+                                        (20e-6, 0)], cut["time"])
+        with self.assertRaises(ValueError):
+            events.release_droop(cut)
+        cut["v(xdut.g_bb)"] = resample([(0, VMAX), (10e-6 + 2e-9, VMAX), (10e-6 + 3e-9, 0),
+                                        (14e-6 + 2e-9, 0), (14e-6 + 3e-9, VMAX), (20e-6, VMAX)],
+                                       cut["time"])
+        figures = events.release_droop(cut)
+        self.assertEqual(figures["releases"], 1)
+        self.assertEqual(figures["releases_cut"], 1)
+
     def test_run_without_release_fails(self):
         vectors = self.run_vectors()
         vectors["v(xdut.bt_on)"] = np.zeros(vectors["time"].size)

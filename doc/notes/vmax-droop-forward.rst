@@ -71,8 +71,11 @@ and gave droop_mv of 75.7, 91.6 and 80.3 mV at tt_27C, ss_0C and ff_70C
 527 mV (forward_clamp_mv), because the junction then carries the current.
 
 The whole-circuit calibrate and startup benches print vmax_droop_mv and the
-least reversed current at a battery-switch release (release_min_ma). The
-startup run at ss_0C with 264 uH stopped with 'timestep too small' at 4.69 ms,
-before READY. Up to there its nine releases gave 57.8 to 60.0 mV with 1.38 to
-2.62 mA reversed. The same run with the 900 and 100 split stopped at 2.69 ms,
-and its one release gave 83.9 mV at 1.38 mA reversed.
+least reversed current at a battery-switch release (release_min_ma). In the CI
+run at f24efab (schematic) the calibrate runs at ss_0C with 264 and 396 uH ended
+with 59.8 and 60.9 mV and 1.36 and 1.31 mA reversed, and every release of the
+other calibrate and startup runs, up to where each ended or stopped, gave 57.7 to
+78.1 mV with 1.31 to 8.04 mA reversed. No release in those runs carried current
+into v_B. At the one release that a startup run at ss_0C and 264 uH reached
+with the 900 and 100 split before it stopped (``signoff sim`` at d9e86c9 with
+the new figures), the droop was 83.9 mV against 60.0 mV with the new split.

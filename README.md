@@ -110,7 +110,7 @@ Most other whole-circuit runs stopped with 'timestep too small' before their end
 | ripple_code | <= 1 LSB | stopped | stopped | 1 | open |
 | ripple_trigger | 0 | stopped | stopped | 1 | open |
 | vmax_droop (**) | <= 100 mV | 75.7 | 91.6 | 80.3 | met |
-| ready, startup.ready_half_cycles | <= 10 | 10.3 | stopped | stopped | open |
+| ready, startup.ready_half_cycles (***) | <= 10 | 10.31 | 10.38 | 10.23 | open |
 | reference_start | <= 500 us | 0 to 5.1 | 0 to 2.3 | 0 to 7.2 | met |
 | quiescent | <= 1.0 uW | 0.238 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
@@ -131,7 +131,9 @@ figures in the same run.
 | swnode_peak (harvest) | <= 3.3 V | 2.55 | stopped | 2.54 |
 | swnode_peak_cal (calibrate) | <= 3.3 V | 2.55 (330 uH) | 2.44 (264 uH) | stopped |
 | flip_start (calibrate) | >= 1.5 V | 1.40 (330 uH) | 0.85 (264 uH) | stopped |
-| code_error (startup) | -3 to 3 LSB | -1.93 | stopped | stopped |
+| code_error (startup) (***) | -3 to 3 LSB | -1.93 | -1.93 | -4.93 |
+| vmax_droop_cal, vmax_droop_startup (***) | <= 100 mV | stopped | 59.8 and 60.9 (264 and 396 uH); startup stopped | stopped |
+| release_cal, release_startup (***) | >= 0 mA | stopped | 1.36 and 1.31 (264 and 396 uH); startup stopped | stopped |
 | battery_end_min | >= 0 mA | 1.89 | stopped | 2.00 |
 | battery_end_max | <= 2 mA | 4.94 | stopped | 5.71 |
 | flip_end | >= 0 mA | -0.005 | stopped | -0.007 |
@@ -174,6 +176,12 @@ above v_MAX, onto the PFET's drain-body junction, until the current has decayed
 and startup benches print the droop at every battery-switch release and the least
 reversed current there (rows vmax_droop_cal, vmax_droop_startup, release_cal and
 release_startup).
+
+(***) From the CI run at f24efab (schematic). The startup figures at 330 uH were read
+from that run's raw files by the events script of the next commit; the three startup
+runs at 330 uH reached READY. Every battery-switch release of the calibrate and
+startup runs, up to the point where a run ended or stopped, gave 57.7 to 78.1 mV and
+ended with 1.31 to 8.04 mA reversed.
 
 (**) `signoff sim signoff/varlift.toml selector` at each corner, schematic, at the commit
 that split the battery switch 800 and 200; the earlier split gave 76.2, 87.3 and 77.1 mV
