@@ -121,7 +121,7 @@ while k le cases
     end
     meas tran ilx find i(lx) at=20n
     meas tran over max sag from=20n to=70n
-    if (k > 1) & (over > clamp)
+    if (k >= 5) & (over > clamp)
       let clamp = over
     end
     echo "case $&k: $&ilx A reversed at the release, gate within 0.1 V of v_MAX at $&tend s"

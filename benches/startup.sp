@@ -22,8 +22,8 @@ VFREE FREE   0 0
 * to converge where the BIAS_OK latch hands over from its v_B-absent default.
 .tran 5n {tstop} 0 0.5u
 .save v(READY) v(VDDSRC) v(TE5) v(TE4) v(TE3) v(TE2) v(TE1) v(TE0) v(LXVAL)
-+ v(SWT) v(SWB) v(VB) i(VIL) v(xdut.vmax) v(xdut.g_bt) v(xdut.g_bb)
-+ v(xdut.bt_on) v(xdut.bb_on)
++ v(SWT) v(SWB) v(VB) i(VIL) v(xdut.vmax) v(xdut.g_gt) v(xdut.g_gb) v(xdut.g_bt) v(xdut.g_bb)
++ v(xdut.bt_on) v(xdut.bb_on) v(RPNG) i(VRPN) v(RPPS) v(RPPG) i(VRPP)
 
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the

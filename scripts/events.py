@@ -320,22 +320,17 @@ def code_figures(raw, t_ready):
 
 def release_droop(raw):
     """v_MAX below the highest of SWT, SWB and v_B, in mV, from each battery
-    switch's turn-off command until its gate is within 0.1 V of v_MAX, and the
-    least reversed inductor current at those commands, in mA. A startup run
-    stops at READY, which can fall inside the last release; a release that
-    the end of the run cuts is counted apart."""
+    switch's turn-off command until its gate is within 0.1 V of v_MAX. A
+    startup run stops at READY, which can fall inside the last release; a
+    release that the end of the run cuts is counted apart."""
     time = vector(raw, "time")
     vmax = vector(raw, "v(xdut.vmax)")
-    swt = vector(raw, "v(swt)")
-    swb = vector(raw, "v(swb)")
-    top = np.maximum(np.maximum(swt, swb), vector(raw, "v(vb)"))
-    current = vector(raw, "i(vil)")
+    top = np.maximum(np.maximum(vector(raw, "v(swt)"), vector(raw, "v(swb)")),
+                     vector(raw, "v(vb)"))
     half = logic_level(raw)
     droop = []
-    reversed_current = []
     cut = 0
-    for command, gate, sign in (("v(xdut.bt_on)", "v(xdut.g_bt)", -1.0),
-                                ("v(xdut.bb_on)", "v(xdut.g_bb)", +1.0)):
+    for command, gate in (("v(xdut.bt_on)", "v(xdut.g_bt)"), ("v(xdut.bb_on)", "v(xdut.g_bb)")):
         gap = vmax - vector(raw, gate)
         for start in crossings(time, vector(raw, command), half, -1):
             first = int(np.searchsorted(time, start))
@@ -347,15 +342,9 @@ def release_droop(raw):
                 raise ValueError(f"{gate} never reached v_MAX after {start * 1e3:.4f} ms")
             last = first + int(closed[0])
             droop.append(float((top - vmax)[max(first - 1, 0):last + 1].max()))
-            reversed_current.append(sign * float(value_at(time, current, start)))
     if not droop:
         raise ValueError("no battery switch turned off")
-    return {
-        "vmax_droop_mv": max(droop) * 1e3,
-        "releases": len(droop),
-        "releases_cut": cut,
-        "release_min_ma": min(reversed_current) * 1e3,
-    }
+    return {"vmax_droop_mv": max(droop) * 1e3, "releases": len(droop), "releases_cut": cut}
 
 
 # ==============================================================================
@@ -425,7 +414,18 @@ def calibrate_figures(raw, levels=None):
     if flip.size:
         figures["iflip_end_min_ma"] = float(flip.min())
     if battery.size:
+        figures["ibat_end_min_ma"] = float(battery.min())
         figures["ibat_end_max_ma"] = float(battery.max())
+    return figures
+
+
+def startup_figures(raw, levels=None):
+    figures = code_figures(raw, ready_time(raw))
+    figures.update(release_droop(raw))
+    battery, _ = inductor_currents(vector(raw, "time"), vector(raw, "i(vil)"),
+                                   Switching(raw, levels))
+    if battery.size:
+        figures["ibat_end_min_ma"] = float(battery.min())
     return figures
 
 
@@ -471,7 +471,7 @@ BENCHES = {
     "harvest": lambda raw, levels: harvest_figures(raw, levels),
     "calibrate": lambda raw, levels: calibrate_figures(raw, levels),
     "ripple": lambda raw, levels: ripple_figures(raw, 1000.0, levels),
-    "startup": lambda raw, levels: {**code_figures(raw, ready_time(raw)), **release_droop(raw)},
+    "startup": lambda raw, levels: startup_figures(raw, levels),
 }
 
 
@@ -483,10 +483,9 @@ def main(argv):
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         raw = read_raw(os.path.join(folder, f"{bench}.raw"))
-        levels = None if bench == "startup" else thresholds(raw)
+        levels = thresholds(raw)
         figures = BENCHES[bench](raw, levels)
-        if levels is not None:
-            figures["vtn_v"], figures["vtp_v"] = levels
+        figures["vtn_v"], figures["vtp_v"] = levels
         print_figures(figures)
     except (OSError, ValueError, KeyError) as error:
         print(f"events.py: {error}", file=sys.stderr)

@@ -258,7 +258,7 @@ class RawFiles(unittest.TestCase):
 
 class ReleaseDroop(unittest.TestCase):
     def run_vectors(self, bump_in_window=0.06, bump_after=0.45):
-        """BT opens at 16 us with 1.0 mA reversed; SWT rises by bump_in_window
+        """BT opens at 16 us; SWT rises by bump_in_window
         while the gate charges and by bump_after once it has."""
         coarse, vectors = positive_transition()
         command = 16e-6 - 3e-9
@@ -283,7 +283,6 @@ class ReleaseDroop(unittest.TestCase):
         figures = events.release_droop(self.run_vectors())
         self.assertAlmostEqual(figures["vmax_droop_mv"], 60.0, delta=1.0)
         self.assertEqual(figures["releases"], 1)
-        self.assertAlmostEqual(figures["release_min_ma"], 1.0, delta=0.05)
 
     def test_gate_that_never_charges_fails(self):
         vectors = self.run_vectors()

@@ -64,18 +64,20 @@ Fix
 
 The battery switch keeps its 1000 fingers and splits them 800 and 200, so the
 trailing section is about 4.5 ohm and the main device's gate step is smaller.
-The selector bench now releases BT with -1.0, +1.7 and +8 mA (cases 1, 5 and 6)
-and gave droop_mv of 75.7, 91.6 and 80.3 mV at tt_27C, ss_0C and ff_70C
-(schematic, ``signoff sim signoff/varlift.toml selector``). The release with
-8 mA sets it at every corner. Over 50 ns the forward cases still reach 395 to
-527 mV (forward_clamp_mv), because the junction then carries the current.
+The selector bench now releases BT with -1.0, +1.7 and +8 mA (cases 1, 5 and
+6) and gave droop_mv of 75.7, 91.6 and 80.3 mV at tt_27C, ss_0C and ff_70C
+(schematic, ``signoff sim signoff/varlift.toml selector`` at f24efab). The
+release with 8 mA sets it at every corner. Over 50 ns the forward cases still
+reach 395 to 527 mV (forward_clamp_mv), because the junction then carries the
+current.
 
 The whole-circuit calibrate and startup benches print vmax_droop_mv and the
-least reversed current at a battery-switch release (release_min_ma). In the CI
-run at f24efab (schematic) the calibrate runs at ss_0C with 264 and 396 uH ended
-with 59.8 and 60.9 mV and 1.36 and 1.31 mA reversed, and every release of the
-other calibrate and startup runs, up to where each ended or stopped, gave 57.7 to
-78.1 mV with 1.31 to 8.04 mA reversed. No release in those runs carried current
-into v_B. At the one release that a startup run at ss_0C and 264 uH reached
-with the 900 and 100 split before it stopped (``signoff sim`` at d9e86c9 with
-the new figures), the droop was 83.9 mV against 60.0 mV with the new split.
+least reversed current at a battery-phase end (ibat_end_min_ma). In the CI run
+at f24efab (schematic) the calibrate runs at ss_0C with 264 and 396 uH ended
+with 59.8 and 60.9 mV and 1.39 and 1.33 mA reversed, and every release of the
+other calibrate and startup runs, up to where each ended or stopped, gave 57.7
+to 78.1 mV with 1.31 to 8.04 mA reversed at the turn-off commands. No release
+in those runs carried current into v_B. At the one release that a startup run
+at ss_0C and 264 uH reached with the 900 and 100 split before it stopped
+(``signoff sim`` at d9e86c9 with the new figures), the droop was 83.9 mV
+against 60.0 mV with the new split.

@@ -133,7 +133,7 @@ figures in the same run.
 | flip_start (calibrate) | >= 1.5 V | 1.40 (330 uH) | 0.85 (264 uH) | stopped |
 | code_error (startup) (***) | -3 to 3 LSB | -1.93 | -1.93 | -4.93 |
 | vmax_droop_cal, vmax_droop_startup (***) | <= 100 mV | stopped | 59.8 and 60.9 (264 and 396 uH); startup stopped | stopped |
-| release_cal, release_startup (***) | >= 0 mA | stopped | 1.36 and 1.31 (264 and 396 uH); startup stopped | stopped |
+| release_cal, release_startup (***) | >= 0 mA | stopped | 1.39 and 1.33 (264 and 396 uH); startup stopped | stopped |
 | battery_end_min | >= 0 mA | 1.89 | stopped | 2.00 |
 | battery_end_max | <= 2 mA | 4.94 | stopped | 5.71 |
 | flip_end | >= 0 mA | -0.005 | stopped | -0.007 |
@@ -174,22 +174,22 @@ every corner. After that a forward current lifts the released node 0.40 to 0.53 
 above v_MAX, onto the PFET's drain-body junction, until the current has decayed
 (note 'v_MAX droop at a release with forward current'). The whole-circuit calibrate
 and startup benches print the droop at every battery-switch release and the least
-reversed current there (rows vmax_droop_cal, vmax_droop_startup, release_cal and
+reversed current at a battery-phase end (rows vmax_droop_cal, vmax_droop_startup, release_cal and
 release_startup).
 
-(***) From the CI run at f24efab (schematic). The startup figures at 330 uH were read
-from that run's raw files by the events script of the next commit; the three startup
-runs at 330 uH reached READY. Every battery-switch release of the calibrate and
-startup runs, up to the point where a run ended or stopped, gave 57.7 to 78.1 mV and
-ended with 1.31 to 8.04 mA reversed.
+(***) From the CI run at f24efab (schematic). The startup figures at 330 uH and the
+release currents were read from that run's raw files by the current events script; the
+three startup runs at 330 uH reached READY. Every battery-switch release of the
+calibrate and startup runs, up to the point where a run ended or stopped, gave 57.7 to
+78.1 mV, with 1.31 to 8.04 mA reversed at the turn-off commands.
 
-(**) `signoff sim signoff/varlift.toml selector` at each corner, schematic, at the commit
-that split the battery switch 800 and 200; the earlier split gave 76.2, 87.3 and 77.1 mV
+(**) `signoff sim signoff/varlift.toml selector` at each corner, schematic, at f24efab,
+which split the battery switch 800 and 200; the earlier split gave 76.2, 87.3 and 77.1 mV
 without the forward releases.
 
 The planted fault (a v_B tie drawn a tenth of its width) turns vmax_droop from met to
 missed, as the faults check requires (288.9, 206.6 and 345.2 mV at tt_27C, ss_0C and
-ff_70C, `signoff sim` on a patched copy).
+ff_70C, `signoff sim` on a copy of f24efab with the fault's patch).
 
 The figure below shows one transition of the harvest run at tt_27C (schematic, from
 an earlier CI run at commit c641adb, before the sequence changes), made by
