@@ -71,9 +71,13 @@ Until READY each transition is a calibration trial. The sign of v_PZ at t_E(tria
 sets one bit of the code, MSB first, and the trial ends after its settle pause with a
 drain-back: an auto-zero, a short of t_E(trial) and a mirrored battery phase (GT and
 BB, ended by the sensor or after t_E/2), after which GT stays on. There is no flip
-before READY. RST_N low or BIAS_OK low puts both ground switches on and every other
-switch off, clears READY and restarts the search, and the first peak after a release
-is not used.
+before READY. While VDD is within its range, RST_N low or BIAS_OK low puts both ground
+switches on and every other switch off, clears READY and restarts the search, and the
+first peak after a release is not used.
+
+VDD must be within its range before v_B rises and while v_B is present. With v_B
+present and VDD absent the level shifters settle at random, and both switches of one
+node can conduct and short v_B.
 
 ## 2. Results
 
@@ -110,7 +114,7 @@ Most other whole-circuit runs stopped with 'timestep too small' before their end
 | ripple_code | <= 1 LSB | stopped | stopped | 1 | open |
 | ripple_trigger | 0 | stopped | stopped | 1 | open |
 | vmax_droop (**) | <= 100 mV | 75.7 | 91.6 | 80.3 | met |
-| ready, startup.ready_half_cycles (***) | <= 10 | 10.31 | 10.38 | 10.23 | open |
+| ready, startup.ready_half_cycles (***) | <= 10 | 10.31 | 10.38 | 10.23 | missed at tt_27C, ss_0C and ff_70C |
 | reference_start | <= 500 us | 0 to 5.1 | 0 to 2.3 | 0 to 7.2 | met |
 | quiescent | <= 1.0 uW | 0.238 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
@@ -177,11 +181,11 @@ and startup benches print the droop at every battery-switch release and the leas
 reversed current at a battery-phase end (rows vmax_droop_cal, vmax_droop_startup, release_cal and
 release_startup).
 
-(***) From the CI run at f24efab (schematic). The startup figures at 330 uH and the
-release currents were read from that run's raw files by the current events script; the
-three startup runs at 330 uH reached READY. Every battery-switch release of the
-calibrate and startup runs, up to the point where a run ended or stopped, gave 57.7 to
-78.1 mV, with 1.31 to 8.04 mA reversed at the turn-off commands.
+(***) From the CI run at 54dc05e (schematic): the three startup runs at 330 uH reached
+READY and those at 264 uH stopped before it. In the CI run at f24efab every
+battery-switch release of the calibrate and startup runs, up to the point where a run
+ended or stopped, gave 57.7 to 78.1 mV, with 1.31 to 8.04 mA reversed at the turn-off
+commands.
 
 (**) `signoff sim signoff/varlift.toml selector` at each corner, schematic, at f24efab,
 which split the battery switch 800 and 200; the earlier split gave 76.2, 87.3 and 77.1 mV
