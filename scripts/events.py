@@ -272,6 +272,18 @@ def inductor_currents(time, current, switching):
     return battery, flip
 
 
+def end_current_figures(raw, switching):
+    """The extremes of inductor_currents as bench figures, in mA."""
+    battery, flip = inductor_currents(vector(raw, "time"), vector(raw, "i(vil)"), switching)
+    figures = {}
+    if battery.size:
+        figures["ibat_end_min_ma"] = float(battery.min())
+        figures["ibat_end_max_ma"] = float(battery.max())
+    if flip.size:
+        figures["iflip_end_min_ma"] = float(flip.min())
+    return figures
+
+
 def logic_level(raw):
     """Half of the logic rail, from the supply source of the run."""
     vdd = float(vector(raw, "v(vddsrc)")[0])
@@ -362,7 +374,6 @@ def harvest_figures(raw, levels=None):
     swt = vector(raw, "v(swt)")
     swb = vector(raw, "v(swb)")
     switching = Switching(raw, levels)
-    battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
     figures = code_figures(raw, ready_time(raw))
     figures.update({
         "vpz_peak_v": float(np.abs(vpz[window]).max()),
@@ -371,11 +382,7 @@ def harvest_figures(raw, levels=None):
     if switching.dead.size:
         figures["dead_time_ns"] = float(switching.dead.min() * 1e9)
         figures["dead_time_max_ns"] = float(switching.dead.max() * 1e9)
-    if battery.size:
-        figures["ibat_end_min_ma"] = float(battery.min())
-        figures["ibat_end_max_ma"] = float(battery.max())
-    if flip.size:
-        figures["iflip_end_min_ma"] = float(flip.min())
+    figures.update(end_current_figures(raw, switching))
     return figures
 
 
@@ -401,7 +408,6 @@ def calibrate_figures(raw, levels=None):
     figures = code_figures(raw, t_ready)
     switching = Switching(raw, levels)
     start_values, values = residuals(raw, switching, t_ready)
-    battery, flip = inductor_currents(time, vector(raw, "i(vil)"), switching)
     figures.update({
         "residual_v": float(values.max()),
         "flip_start_v": float(start_values.min()),
@@ -411,21 +417,14 @@ def calibrate_figures(raw, levels=None):
         "vpz_peak_v": float(np.abs(vpz).max()),
     })
     figures.update(release_droop(raw))
-    if flip.size:
-        figures["iflip_end_min_ma"] = float(flip.min())
-    if battery.size:
-        figures["ibat_end_min_ma"] = float(battery.min())
-        figures["ibat_end_max_ma"] = float(battery.max())
+    figures.update(end_current_figures(raw, switching))
     return figures
 
 
 def startup_figures(raw, levels=None):
     figures = code_figures(raw, ready_time(raw))
     figures.update(release_droop(raw))
-    battery, _ = inductor_currents(vector(raw, "time"), vector(raw, "i(vil)"),
-                                   Switching(raw, levels))
-    if battery.size:
-        figures["ibat_end_min_ma"] = float(battery.min())
+    figures.update(end_current_figures(raw, Switching(raw, levels)))
     return figures
 
 
