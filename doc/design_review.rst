@@ -84,14 +84,15 @@ fixes are part of the block design and the controller.
      - Locked row quiescent (CLK running at the pin).
    * - DR-8
      - Power-up at 3.0 V pk-pk with v_B = 2.0 V. Trials without a flip pump
-       |v_PZ| to 4.5 V.
+       v_PZ to 4.5 V in either polarity.
      - High
      - First a fixed flip closed every trial. That flip started from a
        reversed v_PZ (DR-12), so each trial now ends with a drain-back
        extract of the opposite polarity, which empties the transducer.
      - The recorded calibrate run at 3.0 V pk-pk (make calibrate-3v, ff_70C);
-       its trials still exceed 3.3 V (signoff/pending, calibrate-3v). The
-       controller testbench checks every drain-back.
+       its trials still exceed 3.3 V, and so do the flips after READY at
+       v_B = 3.0 V (DR-25; signoff/pending, calibrate-3v). The controller
+       testbench checks every drain-back.
    * - DR-9
      - Code 7 at 1.0 V pk-pk. The battery phase starts at zero current and the
        sensor never sees reversal, so GB and BT stay on.
@@ -224,3 +225,10 @@ fixes are part of the block design and the controller.
      - Trailing section of 200 fingers.
      - droop_mv cases 5 and 6; rows vmax_droop_cal, vmax_droop_startup,
        release_cal and release_startup.
+   * - DR-25
+     - After READY at 3.0 V pk-pk, v_B = 3.0 V, flip pre-charge adds to the
+       swing; v_PZ exceeds 3.3 V until the switch node conducts through the
+       open battery switch.
+     - High
+     - None yet.
+     - Row vpz_bound; calibrate-3v in signoff/pending.

@@ -161,8 +161,12 @@ misses; signoff/pending gives the cause.
 
 Power-up at 3.0 V pk-pk, ff_70C, code 4 (`make calibrate-3v`, schematic): before the
 input-A repair (d457cd1) the 330 uH run held code 5 against 35.93. After it (670bf1f)
-the 396 uH run held 50 against 51.67; the 264 and 330 uH runs stopped before READY. During calibration v_PZ
-reached 3.36 V and a switch node 3.46 to 3.62 V.
+the 396 uH run held 50 against 51.67; the 264 and 330 uH runs stopped before READY.
+During calibration v_PZ reached 3.36 V and a switch node 3.46 to 3.62 V. After READY at
+code 4 with v_B = 3.0 V, the flips' pre-charge adds to the swing and v_PZ rises above
+the bound on every half cycle, further than in the trials, until the switch node
+conducts through the open battery switch; no run of the project's own gives a figure
+for it yet.
 
 The held t_E code is printed beside the code of (pi/2) sqrt(L_X x 14.5 nF): 34 against
 35.93 at tt_27C and 330 uH, and 16 against 18.52 at ss_0C and 264 uH. Battery phases
